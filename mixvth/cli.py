@@ -66,7 +66,7 @@ def parser():
     p.add_argument("--lib", default="mv272")
     p.add_argument("--rules", default="build/rules.json")
     p.add_argument("--out", default="build/mv272/gds")
-    p.add_argument("cells", nargs="*")
+    p.add_argument("--cells", nargs="+", metavar="CELL")
     p.set_defaults(run=run_generate)
 
     p = steps.add_parser("views", help="write LEF or Verilog views")
@@ -75,7 +75,7 @@ def parser():
     p.add_argument("--gds", default="build/mv272/gds")
     p.add_argument("--rules", default="build/rules.json")
     p.add_argument("--out", required=True)
-    p.add_argument("cells", nargs="*")
+    p.add_argument("--cells", nargs="+", metavar="CELL")
     p.set_defaults(run=run_views)
     return top
 

@@ -1,0 +1,2 @@
+.SUBCKT mv272__FILL VGND VNB VPB VPWR
+.ENDS

@@ -1,0 +1,2 @@
+.SUBCKT mv272__TAP VGND VPWR
+.ENDS

@@ -1,0 +1,205 @@
+from pathlib import Path
+
+import klayout.db as db
+
+from mixvth.errors import BuildError
+
+NFET = "sky130_fd_pr__nfet_01v8"
+NFET_LVT = "sky130_fd_pr__nfet_01v8_lvt"
+PFET = "sky130_fd_pr__pfet_01v8"
+PFET_HVT = "sky130_fd_pr__pfet_01v8_hvt"
+MODELS = (NFET, NFET_LVT, PFET, PFET_HVT)
+SIZE_TOLERANCE = 0.001
+
+
+# SCHEMATICS
+
+class _Reader(db.NetlistSpiceReaderDelegate):
+    """Reads the kit's MOS models as four-terminal devices with W and L in um, as the CDL states them."""
+
+    def element(self, circuit, element, name, model, value, nets, parameters):
+        if element != "M" or len(nets) != 4:
+            return super().element(circuit, element, name, model, value, nets, parameters)
+        model = model.lower()
+        if model not in MODELS:
+            self.error(f"device {name} has model {model}, which the recovery does not know")
+        device_class = circuit.netlist().device_class_by_name(model)
+        if device_class is None:
+            device_class = db.DeviceClassMOS4Transistor()
+            device_class.name = model
+            circuit.netlist().add(device_class)
+        device = circuit.create_device(device_class, name)
+        for terminal, net in zip(("D", "G", "S", "B"), nets):
+            device.connect_terminal(terminal, net)
+        device.set_parameter("W", parameters.get("W", 0.0))
+        device.set_parameter("L", parameters.get("L", 0.0))
+        return True
+
+
+def read_schematic(path):
+    path = Path(path)
+    if not path.exists():
+        raise BuildError(f"{path}: schematic not found")
+    netlist = db.Netlist()
+    try:
+        netlist.read(str(path), db.NetlistSpiceReader(_Reader()))
+    except RuntimeError as error:
+        raise BuildError(f"{path}: schematic does not read: {error}") from None
+    return netlist
+
+
+# LAYOUT
+
+def extract(layout, cell_name, rules):
+    """Devices and nets of a drawn cell: pfet in n-well, nfet outside it, hvtp and lvtn set the type."""
+    cell = layout.cell(cell_name)
+    if cell is None:
+        raise BuildError(f"layout has no cell {cell_name}")
+
+    # The substrate is a box over the cell, so that nfets get a body terminal.
+    work = db.Layout()
+    work.dbu = layout.dbu
+    top = work.create_cell(cell_name)
+    top.copy_tree(cell)
+    substrate_index = work.layer(1000, 0)
+    top.shapes(substrate_index).insert(top.bbox().enlarged(1000, 1000))
+
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(work, top, []))
+
+    def layer(name):
+        layer_number, datatype = rules.layer(name)
+        return l2n.make_layer(work.layer(layer_number, datatype), name)
+
+    def text(name):
+        layer_number, datatype = rules.layer(name)
+        return l2n.make_text_layer(work.layer(layer_number, datatype), name)
+
+    nwell = layer("nwell")
+    diff = layer("diff")
+    tap = layer("tap")
+    poly = layer("poly")
+    licon = layer("licon1")
+    li1 = layer("li1")
+    mcon = layer("mcon")
+    met1 = layer("met1")
+    hvtp = layer("hvtp")
+    lvtn = layer("lvtn")
+    li1_label = text("li1.label")
+    met1_label = text("met1.label")
+    nwell_label = text("nwell.label")
+    pwell_label = text("pwell.label")
+    substrate = l2n.make_layer(substrate_index, "substrate")
+
+    pdiff = diff & nwell
+    ndiff = diff - nwell
+    gate = poly & diff
+    sd = diff - poly
+    n_tie = tap & nwell
+    p_tie = tap - nwell
+    for region, name in ((pdiff, "pdiff"), (ndiff, "ndiff"), (sd, "sd"), (n_tie, "n_tie"), (p_tie, "p_tie")):
+        l2n.register(region, name)
+
+    devices = (
+        (PFET_HVT, gate & nwell & hvtp, nwell),
+        (PFET, (gate & nwell) - hvtp, nwell),
+        (NFET_LVT, (gate - nwell) & lvtn, substrate),
+        (NFET, (gate - nwell) - lvtn, substrate),
+    )
+    for model, gates, body in devices:
+        l2n.register(gates, f"gate_{model}")
+        l2n.extract_devices(
+            db.DeviceExtractorMOS4Transistor(model),
+            {"SD": sd, "G": gates, "P": poly, "W": body},
+        )
+
+    for region in (sd, poly, licon, li1, mcon, met1, nwell, n_tie, p_tie, substrate):
+        l2n.connect(region)
+    l2n.connect(sd, licon)
+    l2n.connect(poly, licon)
+    l2n.connect(n_tie, licon)
+    l2n.connect(p_tie, licon)
+    l2n.connect(n_tie, nwell)
+    l2n.connect(p_tie, substrate)
+    l2n.connect(licon, li1)
+    l2n.connect(li1, mcon)
+    l2n.connect(mcon, met1)
+    l2n.connect(li1, li1_label)
+    l2n.connect(met1, met1_label)
+    l2n.connect(nwell, nwell_label)
+    l2n.connect(substrate, pwell_label)
+
+    l2n.extract_netlist()
+    netlist = l2n.netlist()
+
+    # make_top_level_pins skips a circuit without devices, so labelled nets become pins here.
+    circuit = netlist.circuit_by_name(cell_name)
+    for net in list(circuit.each_net()):
+        if net.name and net.pin_count() == 0:
+            pin = circuit.create_pin(net.name)
+            circuit.connect_pin(pin, net)
+    return netlist, l2n
+
+
+# COMPARISON
+
+def compare(extracted, reference, cell_name, where):
+    circuit = reference.circuit_by_name(cell_name)
+    if circuit is None:
+        raise BuildError(f"{where}: has no .subckt {cell_name}")
+    layout_circuit = extracted.circuit_by_name(cell_name)
+    if layout_circuit is None:
+        raise BuildError(f"{where}: the layout has no cell {cell_name}")
+
+    # A cell with no device is judged by its ports alone.
+    if not list(circuit.each_device()):
+        wanted = sorted(pin.name().upper() for pin in circuit.each_pin())
+        found = sorted(pin.name().upper() for pin in layout_circuit.each_pin())
+        if wanted != found or list(layout_circuit.each_device()):
+            raise BuildError(f"{where}: layout of {cell_name} has ports {found}, the schematic {wanted}")
+        return
+
+    for netlist in (extracted, reference):
+        netlist.combine_devices()
+        netlist.simplify()
+
+    comparer = db.NetlistComparer()
+    for model in MODELS:
+        left = extracted.device_class_by_name(model)
+        right = reference.device_class_by_name(model)
+        if left is not None and right is not None:
+            comparer.same_device_classes(left, right)
+    for netlist in (extracted, reference):
+        for device_class in netlist.each_device_class():
+            device_class.equal_parameters = db.EqualDeviceParameters(
+                db.DeviceClassMOS4Transistor.PARAM_W, SIZE_TOLERANCE, 0.0
+            ) + db.EqualDeviceParameters(db.DeviceClassMOS4Transistor.PARAM_L, SIZE_TOLERANCE, 0.0)
+
+    logger = _Differences()
+    if not comparer.compare(extracted, reference, logger):
+        raise BuildError(f"{where}: layout of {cell_name} differs from its schematic: " + "; ".join(logger.lines[:8]))
+
+
+class _Differences(db.GenericNetlistCompareLogger):
+    def __init__(self):
+        self.lines = []
+
+    def net_mismatch(self, a, b, message=""):
+        self.lines.append(f"net {a.expanded_name() if a else '-'} against {b.expanded_name() if b else '-'}")
+
+    def device_mismatch(self, a, b, message=""):
+        self.lines.append(f"device {a.expanded_name() if a else '-'} against {b.expanded_name() if b else '-'}")
+
+    def pin_mismatch(self, a, b, message=""):
+        self.lines.append(f"pin {a.expanded_name() if a else '-'} against {b.expanded_name() if b else '-'}")
+
+    def circuit_mismatch(self, a, b, message=""):
+        self.lines.append(f"circuit {a.name if a else '-'} against {b.name if b else '-'} {message}")
+
+    def device_class_mismatch(self, a, b, message=""):
+        self.lines.append(f"device class {a.name if a else '-'} against {b.name if b else '-'}")
+
+
+def check_against_schematic(layout, cell_name, schematic_path, rules):
+    extracted, _ = extract(layout, cell_name, rules)
+    reference = read_schematic(schematic_path)
+    compare(extracted, reference, cell_name, schematic_path)

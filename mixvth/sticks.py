@@ -1,0 +1,184 @@
+import re
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from mixvth.errors import BuildError
+
+LEVELS = ("gnd", "n0", "n1", "low", "mid", "high", "p0", "p1", "p2", "pwr")
+TRACK = re.compile(r"t(\d+)$")
+NET = re.compile(r"[A-Za-z][A-Za-z0-9_]*$")
+RAILS = {"n": "VGND", "p": "VPWR"}
+
+
+@dataclass
+class Device:
+    row: str
+    slot: int
+    gate: str
+    width: float
+
+
+@dataclass
+class Diffusion:
+    row: str
+    slot: int
+    net: str
+    contacted: bool
+    rows: tuple | None = None
+
+
+@dataclass
+class GateContact:
+    slot: int
+    part: str
+    level: str
+    at: float
+    vertical: bool
+
+
+@dataclass
+class Point:
+    slot: float
+    level: str
+
+
+@dataclass
+class Stick:
+    path: Path
+    slots: int
+    devices: list = field(default_factory=list)
+    diffusions: list = field(default_factory=list)
+    contacts: list = field(default_factory=list)
+    wires: dict = field(default_factory=dict)
+    pins: dict = field(default_factory=dict)
+
+    def device(self, row, slot):
+        for device in self.devices:
+            if device.row == row and device.slot == slot:
+                return device
+        return None
+
+    def diffusion(self, row, slot):
+        for item in self.diffusions:
+            if item.row == row and item.slot == slot:
+                return item
+        return None
+
+
+# PARSING
+
+def _fail(path, item, why):
+    raise BuildError(f"{path}: {item}: {why}")
+
+
+def _level(path, item, text):
+    if text in LEVELS or TRACK.match(text):
+        return text
+    _fail(path, item, f"unknown level {text!r}")
+
+
+def _point(path, item, text):
+    try:
+        slot, level = text.split(":")
+        return Point(float(slot), _level(path, item, level))
+    except ValueError:
+        _fail(path, item, f"point {text!r} is not SLOT:LEVEL")
+
+
+def _row(path, row, text):
+    tokens = text.split()
+    devices, diffusions = [], []
+    for slot, token in enumerate(tokens):
+        if token == ".":
+            continue
+        if slot % 2:
+            gate, _, width = token.partition(":")
+            if not NET.match(gate) or not width:
+                _fail(path, f"{row} slot {slot}", f"gate {token!r} is not NET:W")
+            try:
+                devices.append(Device(row, slot, gate, float(width)))
+            except ValueError:
+                _fail(path, f"{row} slot {slot}", f"width of {token!r} is not a number")
+        else:
+            contacted = not token.startswith("~")
+            net = token.lstrip("~")
+            if not NET.match(net):
+                _fail(path, f"{row} slot {slot}", f"diffusion {token!r} is not a net")
+            diffusions.append(Diffusion(row, slot, net, contacted))
+    return len(tokens), devices, diffusions
+
+
+def load(path):
+    path = Path(path)
+    try:
+        raw = tomllib.loads(path.read_text())
+    except FileNotFoundError:
+        raise BuildError(f"{path}: stick not found") from None
+    except tomllib.TOMLDecodeError as error:
+        raise BuildError(f"{path}: stick does not parse: {error}") from None
+
+    known = {"n", "p", "contact", "rows", "li1", "met1", "poly", "pin"}
+    for key in raw:
+        if key not in known:
+            _fail(path, key, "unknown section")
+    for row in ("n", "p"):
+        if not isinstance(raw.get(row), str):
+            _fail(path, row, "row is missing")
+
+    count_n, devices, diffusions = _row(path, "n", raw["n"])
+    count_p, more_devices, more_diffusions = _row(path, "p", raw["p"])
+    if count_n != count_p or count_n % 2 == 0:
+        _fail(path, "n, p", "rows need the same odd number of slots")
+    stick = Stick(path, count_n, devices + more_devices, diffusions + more_diffusions)
+
+    for item in stick.diffusions:
+        if item.slot in (0, count_n - 1) and not item.contacted:
+            _fail(path, f"{item.row} slot {item.slot}", "a row end needs a contact")
+
+    # GATE CONTACTS
+    for key, value in raw.get("contact", {}).items():
+        slot_text, _, part = key.partition(".")
+        try:
+            slot = int(slot_text)
+        except ValueError:
+            _fail(path, f"contact {key}", "key is not SLOT or SLOT.n or SLOT.p")
+        if slot % 2 == 0 or part not in ("", "n", "p"):
+            _fail(path, f"contact {key}", "key is not a gate slot")
+        text = value.split("/")
+        vertical = text[1:] == ["v"]
+        if len(text) > 1 and not vertical:
+            _fail(path, f"contact {key}", f"pad {value!r} is not LEVEL[@SLOT][/v]")
+        level, _, at = text[0].partition("@")
+        try:
+            position = float(at) if at else float(slot)
+        except ValueError:
+            _fail(path, f"contact {key}", f"slot of {value!r} is not a number")
+        stick.contacts.append(GateContact(slot, part, _level(path, f"contact {key}", level), position, vertical))
+
+    # CONTACT ROWS
+    for key, value in raw.get("rows", {}).items():
+        slot_text, _, row = key.partition(".")
+        item = stick.diffusion(row, int(slot_text)) if slot_text.isdigit() else None
+        if item is None:
+            _fail(path, f"rows {key}", "names no diffusion column")
+        item.rows = tuple(_level(path, f"rows {key}", name) for name in value.split())
+
+    # WIRES
+    for layer in ("li1", "met1", "poly"):
+        for net, lines in raw.get(layer, {}).items():
+            if not NET.match(net) or not isinstance(lines, list):
+                _fail(path, f"{layer} {net}", "needs a list of polylines")
+            for line in lines:
+                points = [_point(path, f"{layer} {net}", text) for text in line.split()]
+                if len(points) < 2 and layer != "met1":
+                    _fail(path, f"{layer} {net}", f"polyline {line!r} has one point")
+                for first, second in zip(points, points[1:]):
+                    if first.slot != second.slot and first.level != second.level:
+                        _fail(path, f"{layer} {net}", f"{line!r} has a diagonal step")
+                stick.wires.setdefault(layer, []).append((net, points))
+
+    # PINS
+    for net, text in raw.get("pin", {}).items():
+        stick.pins[net] = _point(path, f"pin {net}", text)
+    return stick
