@@ -1,0 +1,167 @@
+Design review findings
+======================
+
+This note is the project's table of the findings R1 to R10 of the design review of the architecture. A second table holds the later cases of issue 6. Each row gives the fix now in the plan and the test or run that judges it. Where that part is not built yet, the row says so and names it.
+
+State of the build
+------------------
+
+The first slice (issue 2) built these parts, and nothing else.
+
+- The rule table, ``mixvth.rules``.
+- The templates ``templates/row272.toml`` and ``templates/track12.toml``.
+- The mv272 generator, ``mixvth.generate``, with sticks in ``cells/sticks/`` for INV_1, MUX2_TG, EBUFN_2, AND2_MT, TAP and FILL.
+- The LEF and Verilog views of these six cells.
+- ``signoff run signoff/mv272.toml`` in CI, with the checks drc, abutment, lvs, pex, lef and original on the six cells.
+
+Liberty and characterisation, the routed blocks, the mv12t and mv272b libraries, the retargeter steps after the generator's own recovery check, the spec rows and their testbenches, the planted faults, ``make ff``, the hold test and the power-switch cells are not built.
+
+Findings R1 to R10
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 14 22 6 28 26
+
+   * - ID
+     - Finding
+     - Failing case
+     - Severity
+     - Fix in the plan
+     - Test or run
+   * - R1
+     - Leakage and drift limits fail at the ff corners.
+     - At ff 1.95 V and 125 C an off 1.0 um hvt pfet leaks 1.16 nA. AND2_MT, OR2_MT, MUX2_TG, BUF_2 and EBUFN_2 then exceed the spacer limit, and a disabled EBUFN_2 drifts past the drift limit within 1 us. ``make ff`` would fail on every run.
+     - high
+     - The CI limits hold at the tt and ss corners only. The ff configuration ``signoff/mv12t_ff.toml`` has its own locked limits file with all nine corners and separate ff rows, spacer_leak_ff at 5.0 nA and hiz_drift_ff at 180 mV. The tt and ss spacer limit is now 0.3 nA, about three times the kit's worst comparable cell at tt 125 C.
+     - Not built yet: ``make ff`` with ``signoff/mv12t_ff.toml`` and its rows spacer_leak_ff and hiz_drift_ff, ``signoff/mv12t.toml`` with spacer_leak and hiz_drift, and the ff record in ``doc/results.md``. The locked copies ``signoff/mv12t.limits.toml`` and ``signoff/mv12t_ff.limits.toml`` are committed, and signoff run compares them with the lock once those configurations run.
+   * - R2
+     - Mixed-threshold cells do not fit back into 2.72 um rows.
+     - The BUF_2 output column has an hvt pfet over an lvt nfet on one poly. Once lvtn.9 holds the two gates apart, a 2.72 um row leaves less width between the end-caps than the two devices need. AND2_MT, OR2_MT, MUX2_TG and AND4_MT fail the same way. The compactor cannot split a poly and finds a positive cycle.
+     - high
+     - The reverse direction restores the source threshold plan, as the kit does, and mv272b is LVS-checked against ``cells/src``. Each MT cell is still tried with its own types in the 2.72 um template as a study, and the compactor reports its infeasible cycle with the rule names.
+     - Not built yet: the mv272b library with ``signoff run signoff/mv272b.toml``, and the feasibility table in ``doc/results.md``, which needs ``mixvth.compact``.
+   * - R3
+     - Inset hvtp islands clash with kit cells in 2.72 um rows.
+     - Kit cells draw hvtp from the cell edge. An island of ours kept 0.19 um inside the edge lands that close to the kit's band, below hvtp.2. The abutment check and kit fillers in the routed block both hit it.
+     - high
+     - The island margin holds for mv12t only. mv272 and mv272b draw the kit's hvtp band across the full cell width, set by ``hvtp_full_width = true`` in ``templates/row272.toml``.
+     - ``signoff run signoff/mv272.toml``, check abutment, item rows_2.72um (see below). Not built yet: the abutment check of ``signoff/mv272b.toml`` and the routed bus4 block with kit fillers.
+   * - R4
+     - Planted layout faults stop the build, which counts as no catch.
+     - With the build chained through ``signoff extract`` and characterisation, each layout fault fails before the check meant to catch it. Recovery refuses the EBUFN_2 cut, the remap fault stops ``signoff extract`` on AND4_MT, the swapped MUX2_TG leaves an arc that never switches, and a dropped poly.4 can let field poly form a device that the retargeter refuses.
+     - high
+     - Layout faults build with ``make gds LIB=...`` only and leave the committed Liberty alone. The EBUFN_2 cut is planted in the mv272 generator, and the retargeter's refusal of the same cut is a second fault with ``command`` and ``says``. The compactor fault drops the poly.8 end-cap rule, which leaves every device in place.
+     - Not built yet: ``make gds``, the patches in ``tests/faults/`` and their ``[[fault]]`` entries in ``signoff/mv272.toml`` and ``signoff/mv12t.toml``, and so the faults check of signoff run.
+   * - R5
+     - ORFS rejects the structural bus netlist or reshapes it.
+     - Yosys ``check -assert`` stops on the multiply-driven bus nets. Past that, repair_timing, remove_buffers and buffer_ports can remove BUF_2 or resize INV_1, and the routed check then finds a row cell unused.
+     - medium
+     - ``SYNTH_NETLIST_FILES`` names ``block/bus4.v``, so Yosys does not run. ``DONT_BUFFER_PORTS = 1`` and ``GPL_TIMING_DRIVEN = 0`` are set, every instance and bus net is dont_touch, and the cell usage of the final database is compared with the netlist before signoff run.
+     - Not built yet: the bus4 block, the routed check of signoff run, and the block test that counts cells in the final database.
+   * - R6
+     - A FILL with rails only breaks the n-well.
+     - INV_1, FILL and INV_1 in one row leave their wells far closer than nwell.2a allows. The drc check of signoff builds exactly that row.
+     - medium
+     - FILL carries the n-well across its width at the template height with the usual overhang. In mv272 it also carries the hvtp band.
+     - ``signoff run signoff/mv272.toml``, check drc, item mv272__FILL, and check abutment, item rows_2.72um (see below). Not built yet: the same checks on the mv12t FILL in ``signoff/mv12t.toml``.
+   * - R7
+     - The delay-ratio row repeats one figure at three corners, and its old limit of 1.35 is too tight.
+     - The ratio is taken at a corner's process and supply, so the three tt corners print one figure and no fault can fail one corner alone. An extracted stack like that of EINVP_1, remapped, reaches 1.342 at ss and 1.408 with 0.42 um devices in the stack.
+     - high
+     - One row per process, judged at tt_027C_1v80 and ss_027C_1v60 with the reason stated. The testbench simulates -40 C and 125 C itself, and the limit is 1.45.
+     - Not built yet: the spec row delay_ratio of ``signoff/mv12t.toml``, its testbench, and its planted fault that moves one process's supply so that this process fails alone. The row, its corners and its reason stand in the locked limits file.
+   * - R8
+     - The Figure 4 hold case does not fail in a 10 us transient.
+     - A six-stage chain with a footer on every stage moves only 21 mV to 53 mV in 10 us at tt 125 C. It settles after about 1 ms, and a 4 um footer holds even then.
+     - medium
+     - The hold test judges the DC operating point at 125 C with the switches off, at switch widths stated in the cell table. A switch-level check confirms that every stage output keeps a path of on devices to a rail. The Figure 4 case must fail the switch-level check at every corner and the operating point at tt or ff.
+     - Not built yet: the hold testbench, the switch-level unit test in ``mixvth.remap``, the Figure 4 case in ``tests/cases/``, and the cells AND2_PS and INVCHAIN6_PS.
+   * - R9
+     - The CI budget leaves out mv272b and undercounts characterisation.
+     - mv272b adds Liberty at two corners, a third block and a third signoff run, about 17 min more. Loading the models costs 5.6 s to 7.1 s per ngspice session, and 13 cells need about 1,600 transients per corner on a 7 by 7 grid.
+     - medium
+     - One ngspice session per cell and process loops over the temperatures inside, with a fixed maximum time step. The grid is 7 by 7 for mv12t and 5 by 5 for mv272 and mv272b. The budget table counts all three libraries, and CI prints the measured stage times.
+     - Not built yet: ``mixvth.characterise`` and the mv272b library, and with them the stage-time table that CI prints.
+   * - R10
+     - A uic precharge misreads the drift.
+     - A 20 fF load precharged with ``.ic`` and ``uic`` reads 44.7 mV where a start from the operating point reads 3.1 mV at tt 125 C.
+     - low
+     - Testbenches start from an operating point, and a source that opens at t = 0 holds the precharge.
+     - Not built yet: the hiz_drift testbench and its hand check of the drift against leakage times time over capacitance.
+
+Figure 4 is that of "Leakage Power Reduction Method for Dual-Rail Four-Phase Asynchronous Circuits Using Multi-Vth Transistors", section 3.2, with a power switch on every ground line of an inverter chain.
+
+What the mv272 items judge for R3 and R6
+----------------------------------------
+
+The abutment check of ``signoff run signoff/mv272.toml`` has the item rows_2.72um. It places every pair of our row cells in every flip together with three kit cells in 2.72 um rows, and runs the kit's KLayout deck and Magic's full rules on the array. Our mv272 cells draw the hvtp band from x = 0 to the cell width over y 1.25 um to 2.72 um, as the kit does. The item therefore judges our band wherever it meets the kit's hvtp, which is the failing case of R3.
+
+The drc check places each row cell between taps. Its item mv272__FILL judges a row of TAP, INV_1, FILL, INV_1 and TAP, which is the failing case of R6. A run writes this array to ``build/signoff/<name>/drc/placed.gds``. The abutment item rows_2.72um also joins FILL to INV_1 on both sides in every flip.
+
+Cases of issue 6
+----------------
+
+Issue 6 was filed from reading the plan, and nothing in it was simulated. We resolve each case as fixed, already handled, not built yet, still open or wrong.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 16 22 10 28 20
+
+   * - Case
+     - Finding
+     - Failing case
+     - Resolution
+     - What we did
+     - Test or run
+   * - 1
+     - One switch level cannot open both the footer and the header of a power-switch cell.
+     - A footer is off at 0 and a header at 1. AND2_PS and INVCHAIN6_PS have both, so no single level declared for their switch gate puts either cell in its off state for spacer_leak.
+     - not built yet
+     - We took the rule into the cell description. Each power-switch cell gets one active-high enable port EN (see the port table below), so all inputs at 0 open every switch.
+     - Not built yet: AND2_PS and INVCHAIN6_PS, their spacer_leak rows and the hold testbench. Both cells stay in ``signoff/pending`` with this as their reason.
+   * - 2
+     - Abutted cells can short, because only implants and gates keep away from the side edge.
+     - The edge policy gives diffusion, poly and li1 no margin. Two cells side by side can then break a spacing rule or join unlike nets across the boundary.
+     - fixed for mv272, not built yet for mv12t
+     - The mv272 generator keeps every shape that is not meant to join its neighbour at least half its layer's spacing rule from each side edge. Only the rails, the n-well, the nsdm, psdm, npc and hvtp bands and the marker run to the edge. The margins are constraints of the generator's x solver (``Numbers.edge_margin`` in ``mixvth/generate.py``). The mv12t compactor takes the same margins into its boundary constraints when it is built.
+     - ``signoff run signoff/mv272.toml``, check abutment, which judges every pair and flip of our cells. Not built yet: ``mixvth.compact`` and the abutment check of ``signoff/mv12t.toml``.
+   * - 3
+     - The LEF carries no antenna data.
+     - Without ANTENNAGATEAREA and ANTENNADIFFAREA the router's antenna check sees no gate or diffusion area on our pins.
+     - fixed for mv272
+     - The LEF writer in ``mixvth/views.py`` writes both figures from the recovered devices (see the antenna table below). Every library's LEF comes from this one writer.
+     - A hand check compares one figure with the layout. INV_1 input A has gates of W 0.65 um and 1.0 um at L 0.15 um, so its ANTENNAGATEAREA is 0.2475 um². Not built yet: the LEF of mv12t and mv272b.
+
+Power-switch enable
+~~~~~~~~~~~~~~~~~~~
+
+AND2_PS and INVCHAIN6_PS follow the power-switch variant of "Leakage Power Reduction Method for Dual-Rail Four-Phase Asynchronous Circuits Using Multi-Vth Transistors", section 3.2. One port switches both kinds of switch.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Spacer level
+     - Drives
+   * - EN
+     - input, active high
+     - 0
+     - the footers directly, and the headers through an internal inverter
+
+Antenna figures in the LEF
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - LEF field
+     - Figure
+   * - each input
+     - ANTENNAGATEAREA
+     - sum of W times L over the gates on the pin's net
+   * - each output
+     - ANTENNADIFFAREA
+     - source and drain diffusion area on the pin's net
