@@ -1,0 +1,116 @@
+import pytest
+
+from mixvth.compact import ConstraintGraph
+from mixvth.errors import BuildError
+
+
+# HELPERS
+
+def equal(graph, left, right, distance, reason):
+    graph.at_least(left, right, distance, reason)
+    graph.at_least(right, left, -distance, reason)
+
+
+def cycle_reasons(message):
+    assert message.startswith("constraints are infeasible: ")
+    return set(message.removeprefix("constraints are infeasible: ").split("; "))
+
+
+# LEAST POSITIONS
+
+def test_chain_gives_the_sum():
+    graph = ConstraintGraph()
+    graph.at_least("origin", "gate", 230, "column pitch")
+    graph.at_least("gate", "contact", 170, "licon.11")
+    graph.at_least("contact", "edge", 60, "licon.5c")
+    assert graph.solve() == {"origin": 0, "gate": 230, "contact": 400, "edge": 460}
+
+
+def test_chain_listed_backwards_converges():
+    # Each pass moves one variable, so this order needs every pass the solver allows.
+    names = ["origin"] + [f"column{index}" for index in range(1, 10)]
+    graph = ConstraintGraph()
+    for left, right in reversed(list(zip(names, names[1:]))):
+        graph.at_least(left, right, 460, f"pitch {right}")
+    assert graph.solve()["column9"] == 9 * 460
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)], ids=["greater-first", "greater-last"])
+def test_greater_constraint_wins_in_either_order(order):
+    bounds = [(400, "poly.2"), (250, "licon.11")]
+    graph = ConstraintGraph()
+    for index in order:
+        distance, reason = bounds[index]
+        graph.at_least("origin", "gate", distance, reason)
+    assert graph.solve()["gate"] == 400
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)], ids=["longer-first", "longer-last"])
+def test_longer_path_wins_in_either_order(order):
+    paths = [("contact", 170, 300), ("pad", 60, 100)]
+    graph = ConstraintGraph()
+    for index in order:
+        middle, first, second = paths[index]
+        graph.at_least("origin", middle, first, f"to {middle}")
+        graph.at_least(middle, "edge", second, f"from {middle}")
+    assert graph.solve()["edge"] == 470
+
+
+# FIXED POSITIONS
+
+@pytest.mark.parametrize("fix_first", [True, False], ids=["fix-first", "fix-last"])
+def test_fix_pins_a_value_above_a_lower_bound(fix_first):
+    graph = ConstraintGraph()
+    steps = [
+        lambda: graph.fix("rail", 500, "rail position"),
+        lambda: graph.at_least("origin", "rail", 300, "licon.1"),
+    ]
+    for step in steps if fix_first else reversed(steps):
+        step()
+    graph.at_least("rail", "pin", 170, "li.1")
+    assert graph.solve() == {"rail": 500, "origin": 0, "pin": 670}
+
+
+def test_fix_below_a_greater_bound_names_both():
+    graph = ConstraintGraph()
+    graph.fix("rail", 500, "rail position")
+    graph.at_least("origin", "rail", 700, "licon.1")
+    with pytest.raises(BuildError) as error:
+        graph.solve()
+    assert cycle_reasons(str(error.value)) == {"rail position", "licon.1"}
+
+
+# EQUALITIES
+
+def build_equalities(closing):
+    graph = ConstraintGraph()
+    graph.fix("gate", 230, "column pitch")
+    equal(graph, "gate", "contact", 170, "licon.11")
+    equal(graph, "contact", "edge", 60, "licon.5c")
+    equal(graph, "gate", "edge", closing, "li.1")
+    return graph
+
+
+def test_consistent_equalities_pass():
+    assert build_equalities(230).solve() == {"gate": 230, "origin": 0, "contact": 400, "edge": 460}
+
+
+@pytest.mark.parametrize("closing", [231, 229], ids=["long-by-1nm", "short-by-1nm"])
+def test_equalities_off_by_one_nm_name_the_cycle(closing):
+    with pytest.raises(BuildError) as error:
+        build_equalities(closing).solve()
+    assert cycle_reasons(str(error.value)) == {"licon.11", "licon.5c", "li.1"}
+
+
+# UNREACHED VARIABLES
+
+def test_unreached_variables_are_named():
+    graph = ConstraintGraph()
+    graph.fix("gate", 230, "column pitch")
+    graph.at_least("strap", "pad", 100, "poly.4")
+    with pytest.raises(BuildError, match="no constraint places pad, strap$"):
+        graph.solve()
+
+
+def test_empty_graph_places_only_the_origin():
+    assert ConstraintGraph().solve() == {"origin": 0}
