@@ -1,0 +1,3 @@
+[device]
+length = "{poly.1a}
+width_min = 0.42
