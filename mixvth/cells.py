@@ -1,3 +1,4 @@
+import ast
 import re
 import tomllib
 from pathlib import Path
@@ -19,7 +20,7 @@ def load(path):
         raw = tomllib.loads(path.read_text())
     except FileNotFoundError:
         raise BuildError(f"{path}: cell table not found") from None
-    except tomllib.TOMLDecodeError as error:
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
         raise BuildError(f"{path}: cell table does not parse: {error}") from None
 
     table = {}
@@ -55,12 +56,16 @@ def load(path):
             if sorted(spacer) != sorted(inputs):
                 _fail(path, cell, "spacer must give every input")
             for pin, level in spacer.items():
-                if level not in (0, 1):
+                if isinstance(level, bool) or level not in (0, 1):
                     _fail(path, cell, f"spacer level of {pin} is not 0 or 1")
         for output, expression in list(function.items()) + list(entry.get("three_state", {}).items()):
             if output not in outputs:
                 _fail(path, cell, f"{output} is not an output")
             if not isinstance(expression, str) or not EXPRESSION.match(expression):
+                _fail(path, cell, f"expression of {output} is garbled")
+            try:
+                ast.parse(expression.replace("!", "~"), mode="eval")
+            except SyntaxError:
                 _fail(path, cell, f"expression of {output} is garbled")
             for name in re.findall(r"[A-Za-z_][A-Za-z0-9_]*", expression):
                 if name not in inputs:

@@ -128,6 +128,12 @@ class Numbers:
             "low": self.n_bottom + self.width_min + self.contact_ndiff + half,
             "high": self.p_top - self.width_min - self.contact_pdiff - half,
         }
+        # Via levels put met1 around an mcon just met1.2 clear of the rails; between
+        # lies halfway from a low to a high gate contact.
+        via_reach = self.rail // 2 + self.met1_space + half + self.met1_enclosure_one
+        self.levels["via_n"] = via_reach
+        self.levels["via_p"] = self.height - via_reach
+        self.levels["between"] = (self.levels["low"] + self.levels["high"]) // 10 * 5
         for track in range(self.tracks):
             self.levels[f"t{track}"] = self.grid_y0 + track * self.grid_dy
         if self.levels["mid"] + half + self.contact_pdiff > self.p_top - self.p_width_max:
@@ -378,9 +384,9 @@ def _draw_gates(drawing, stick, runs):
                 runs[(device.row, slot)] for device in (n_part, p_part) if device is not None
             )
             y = numbers.levels[contact.level]
-            pad_y = half + numbers.poly_enclosure_one
-            bottom = numbers.n_bottom - numbers.endcap if n_part else y - pad_y
-            top = numbers.p_top + numbers.endcap if p_part else y + pad_y
+            reach = half + numbers.poly_enclosure_one if contact.contacted else poly_half
+            bottom = numbers.n_bottom - numbers.endcap if n_part else y - reach
+            top = numbers.p_top + numbers.endcap if p_part else y + reach
             if n_part:
                 top = max(top, numbers.n_bottom + to_nm(n_part.width) + numbers.endcap)
             if p_part:
@@ -388,7 +394,8 @@ def _draw_gates(drawing, stick, runs):
             drawing.anchored(
                 "poly", net, slot, -poly_half, poly_half, bottom, top, kind="gate", group=group, runs=device_runs
             )
-            _draw_gate_contact(drawing, contact, net, group)
+            if contact.contacted:
+                _draw_gate_contact(drawing, contact, net, group)
     if contacts:
         key = next(iter(contacts))
         raise BuildError(f"{stick.path}: contact {key[0]} names no gate")
@@ -448,11 +455,9 @@ def _draw_wire(drawing, layer, net, points):
 
     if layer == "met1":
         half = numbers.mcon // 2
-        if len(points) == 1:
-            point = points[0]
-            y = numbers.levels[point.level]
-            drawing.anchored("met1", net, point.slot, -half_width, half_width, y - end, y + end, kind="wire")
-        for point in (points[0], points[-1]):
+        for point in points:
+            if not point.via:
+                continue
             y = numbers.levels[point.level]
             drawing.anchored("mcon", net, point.slot, -half, half, y - half, y + half)
             drawing.anchored("li1", net, point.slot, -half, half, y - half, y + half)

@@ -5,7 +5,7 @@ from pathlib import Path
 
 from mixvth.errors import BuildError
 
-LEVELS = ("gnd", "n0", "n1", "low", "mid", "high", "p0", "p1", "p2", "pwr")
+LEVELS = ("gnd", "via_n", "n0", "n1", "low", "mid", "between", "high", "p0", "p1", "p2", "via_p", "pwr")
 TRACK = re.compile(r"t(\d+)$")
 NET = re.compile(r"[A-Za-z][A-Za-z0-9_]*$")
 RAILS = {"n": "VGND", "p": "VPWR"}
@@ -35,12 +35,14 @@ class GateContact:
     level: str
     at: float
     vertical: bool
+    contacted: bool = True
 
 
 @dataclass
 class Point:
     slot: float
     level: str
+    via: bool = False
 
 
 @dataclass
@@ -79,9 +81,10 @@ def _level(path, item, text):
 
 
 def _point(path, item, text):
+    via = text.endswith("*")
     try:
-        slot, level = text.split(":")
-        return Point(float(slot), _level(path, item, level))
+        slot, level = text.rstrip("*").split(":")
+        return Point(float(slot), _level(path, item, level), via)
     except ValueError:
         _fail(path, item, f"point {text!r} is not SLOT:LEVEL")
 
@@ -109,13 +112,20 @@ def _row(path, row, text):
     return len(tokens), devices, diffusions
 
 
+def _section(path, raw, name):
+    section = raw.get(name, {})
+    if not isinstance(section, dict):
+        _fail(path, name, "is not a table")
+    return section
+
+
 def load(path):
     path = Path(path)
     try:
         raw = tomllib.loads(path.read_text())
     except FileNotFoundError:
         raise BuildError(f"{path}: stick not found") from None
-    except tomllib.TOMLDecodeError as error:
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
         raise BuildError(f"{path}: stick does not parse: {error}") from None
 
     known = {"n", "p", "contact", "rows", "li1", "met1", "poly", "pin"}
@@ -137,14 +147,21 @@ def load(path):
             _fail(path, f"{item.row} slot {item.slot}", "a row end needs a contact")
 
     # GATE CONTACTS
-    for key, value in raw.get("contact", {}).items():
+    for key, value in _section(path, raw, "contact").items():
+        if not isinstance(value, str):
+            _fail(path, f"contact {key}", "value is not a string")
         slot_text, _, part = key.partition(".")
         try:
             slot = int(slot_text)
         except ValueError:
             _fail(path, f"contact {key}", "key is not SLOT or SLOT.n or SLOT.p")
-        if slot % 2 == 0 or part not in ("", "n", "p"):
+        if slot % 2 == 0 or not 0 < slot < count_n or part not in ("", "n", "p"):
             _fail(path, f"contact {key}", "key is not a gate slot")
+        # "poly@LEVEL" runs the gate to a [poly] wire at LEVEL and draws no contact
+        if value.startswith("poly@"):
+            level = _level(path, f"contact {key}", value[len("poly@"):])
+            stick.contacts.append(GateContact(slot, part, level, float(slot), False, contacted=False))
+            continue
         text = value.split("/")
         vertical = text[1:] == ["v"]
         if len(text) > 1 and not vertical:
@@ -157,7 +174,9 @@ def load(path):
         stick.contacts.append(GateContact(slot, part, _level(path, f"contact {key}", level), position, vertical))
 
     # CONTACT ROWS
-    for key, value in raw.get("rows", {}).items():
+    for key, value in _section(path, raw, "rows").items():
+        if not isinstance(value, str):
+            _fail(path, f"rows {key}", "value is not a string")
         slot_text, _, row = key.partition(".")
         item = stick.diffusion(row, int(slot_text)) if slot_text.isdigit() else None
         if item is None:
@@ -166,19 +185,25 @@ def load(path):
 
     # WIRES
     for layer in ("li1", "met1", "poly"):
-        for net, lines in raw.get(layer, {}).items():
-            if not NET.match(net) or not isinstance(lines, list):
+        for net, lines in _section(path, raw, layer).items():
+            if not NET.match(net) or not isinstance(lines, list) or not all(isinstance(line, str) for line in lines):
                 _fail(path, f"{layer} {net}", "needs a list of polylines")
             for line in lines:
                 points = [_point(path, f"{layer} {net}", text) for text in line.split()]
-                if len(points) < 2 and layer != "met1":
+                if len(points) < 2:
                     _fail(path, f"{layer} {net}", f"polyline {line!r} has one point")
+                if layer != "met1" and any(point.via for point in points):
+                    _fail(path, f"{layer} {net}", "only met1 polylines mark vias")
+                if layer == "met1" and not any(point.via for point in points):
+                    _fail(path, f"{layer} {net}", f"{line!r} marks no via")
                 for first, second in zip(points, points[1:]):
                     if first.slot != second.slot and first.level != second.level:
                         _fail(path, f"{layer} {net}", f"{line!r} has a diagonal step")
                 stick.wires.setdefault(layer, []).append((net, points))
 
     # PINS
-    for net, text in raw.get("pin", {}).items():
+    for net, text in _section(path, raw, "pin").items():
+        if not isinstance(text, str):
+            _fail(path, f"pin {net}", "value is not a string")
         stick.pins[net] = _point(path, f"pin {net}", text)
     return stick

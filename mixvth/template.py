@@ -20,6 +20,8 @@ def evaluate(text, rules, where):
     """Value in um of a template formula such as "{poly.2} / 2 + {poly.8}"."""
     from mixvth.rules import resolve
 
+    if re.search(r"[A-Za-z_]", RULE_REFERENCE.sub("", text)):
+        raise BuildError(f"{where}: formula {text!r} holds something other than numbers, rules and + - * /")
     names = []
 
     def substitute(match):
@@ -70,7 +72,10 @@ class Template:
             raise BuildError(f"{self.path}: [{section}] has no {key}") from None
 
     def nm(self, section, key):
-        return to_nm(self.um(section, key))
+        value = self.um(section, key)
+        if isinstance(value, bool) or not isinstance(value, (int, float)):
+            raise BuildError(f"{self.path}: [{section}] {key} is not a number")
+        return to_nm(value)
 
     def text(self, section, key):
         value = self.um(section, key)
@@ -85,7 +90,7 @@ def load(path, rules):
         raw = tomllib.loads(path.read_text())
     except FileNotFoundError:
         raise BuildError(f"{path}: template not found") from None
-    except tomllib.TOMLDecodeError as error:
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
         raise BuildError(f"{path}: template does not parse: {error}") from None
 
     values = {}

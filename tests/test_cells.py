@@ -64,7 +64,6 @@ def test_garbled_table_names_file(tmp_path):
         cells.load(path)
 
 
-@pytest.mark.xfail(strict=True, reason="UnicodeDecodeError from read_text escapes without the file name")
 def test_table_not_in_utf8_names_file(tmp_path):
     path = tmp_path / "latin1.toml"
     path.write_bytes(GOOD.read_text().replace("[TAP]", "# \u00b5m\n[TAP]").encode("latin-1"))
@@ -107,7 +106,6 @@ def test_bad_entry_is_named(tmp_path, old, new, cell, why):
 
 
 # Each of these passes the character check and would reach the Verilog view verbatim.
-@pytest.mark.xfail(strict=True, reason="the expression check tests characters only, not the grammar")
 @pytest.mark.parametrize("expression", ["!(A & B", "A &"], ids=["unbalanced", "dangling-operator"])
 def test_malformed_expression_is_garbled(tmp_path, expression):
     path = variant('Y = "!(A & B)"', f'Y = "{expression}"', tmp_path)

@@ -55,7 +55,7 @@ def test_good_stick_loads_wires_and_pins():
     (net, points), = stick.wires["li1"]
     assert net == "Y"
     assert [(point.slot, point.level) for point in points] == [(2, "p0"), (2, "mid"), (4, "mid"), (4, "n1")]
-    assert [(net, len(points)) for net, points in stick.wires["met1"]] == [("Y", 1)]
+    assert [(net, [point.via for point in points]) for net, points in stick.wires["met1"]] == [("Y", [True, False])]
     assert [(net, len(points)) for net, points in stick.wires["poly"]] == [("B", 2)]
     assert {net: (point.slot, point.level) for net, point in stick.pins.items()} == {
         "A": (1, "t3"), "B": (3, "t4"), "Y": (4, "t5"),
@@ -82,7 +82,6 @@ def test_garbled_stick_names_file(tmp_path):
         sticks.load(path)
 
 
-@pytest.mark.xfail(strict=True, reason="UnicodeDecodeError from read_text escapes without the file name")
 def test_stick_not_in_utf8_names_file(tmp_path):
     path = tmp_path / "latin1.toml"
     path.write_bytes(GOOD.read_text().replace("[pin]", "# \u00b5m\n[pin]").encode("latin-1"))
@@ -134,7 +133,7 @@ def test_even_slot_count_is_named(tmp_path):
     ("2:p0 2:mid 4:mid 4:n1", "2:p0 4:n1", "li1 Y", "has a diagonal step"),
     ("2:p0 2:mid 4:mid 4:n1", "2:p0", "li1 Y", "has one point"),
     ("3:low 3.5:low", "3:low", "poly B", "has one point"),
-    ('Y = ["4:t5"]', 'Y = "4:t5"', "met1 Y", "needs a list of polylines"),
+    ('Y = ["4:t5* 4:t6"]', 'Y = "4:t5* 4:t6"', "met1 Y", "needs a list of polylines"),
     ('A = "1:t3"', 'A = "1t3"', "pin A", "is not SLOT:LEVEL"),
     ('B = "3:t4"', 'B = "3:top"', "pin B", "unknown level 'top'"),
 ], ids=[

@@ -57,10 +57,8 @@ def test_to_nm_rounds_to_whole_nanometres():
     pytest.param("{poly.2} ** 2", id="power"),
     pytest.param("{poly.2} // 2", id="floor-division"),
     pytest.param("{poly.2} +", id="unfinished"),
-    pytest.param("{poly.2} + _r0", id="placeholder-name", marks=pytest.mark.xfail(
-        strict=True, reason="a name spelt like the internal placeholder _r0 passes as the first rule")),
-    pytest.param("{poly.2} + True", id="boolean", marks=pytest.mark.xfail(
-        strict=True, reason="True passes as the number 1 because bool is a subclass of int")),
+    pytest.param("{poly.2} + _r0", id="placeholder-name"),
+    pytest.param("{poly.2} + True", id="boolean"),
 ])
 def test_formula_with_other_python_fails(text):
     where = "small.toml [device] length"
@@ -88,7 +86,6 @@ def test_missing_key_names_file_and_key():
         loaded.nm("device", "width_min")
 
 
-@pytest.mark.xfail(strict=True, reason="Template.nm of a string raises TypeError without the file name")
 def test_name_read_as_number_fails_naming_file_and_key():
     loaded = template.load(CASES / "small.toml", small_table())
     with pytest.raises(BuildError, match=r"small\.toml: \[row\] site"):
@@ -117,7 +114,6 @@ def test_garbled_template_names_file():
         template.load(path, small_table())
 
 
-@pytest.mark.xfail(strict=True, reason="UnicodeDecodeError from read_text escapes without the file name")
 def test_template_not_in_utf8_names_file(tmp_path):
     path = tmp_path / "latin1.toml"
     path.write_bytes("[row]\nheight = 2.72  # \u00b5m\n".encode("latin-1"))

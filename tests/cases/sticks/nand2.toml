@@ -12,7 +12,7 @@ p = "VPWR A:1.0 Y B:0.42 VPWR"
 Y = ["2:p0 2:mid 4:mid 4:n1"]
 
 [met1]
-Y = ["4:t5"]
+Y = ["4:t5* 4:t6"]
 
 [poly]
 B = ["3:low 3.5:low"]
