@@ -128,12 +128,18 @@ class Numbers:
             "low": self.n_bottom + self.width_min + self.contact_ndiff + half,
             "high": self.p_top - self.width_min - self.contact_pdiff - half,
         }
-        # Via levels put met1 around an mcon just met1.2 clear of the rails; between
-        # lies halfway from a low to a high gate contact.
+        # Via levels put met1 around an mcon just met1.2 clear of the rails. A wire at
+        # between touches a wire at mid, so that the two never leave a notch, and passes
+        # low and high gate contacts.
         via_reach = self.rail // 2 + self.met1_space + half + self.met1_enclosure_one
         self.levels["via_n"] = via_reach
         self.levels["via_p"] = self.height - via_reach
-        self.levels["between"] = (self.levels["low"] + self.levels["high"]) // 10 * 5
+        self.levels["between"] = self.levels["mid"] + self.li_width
+        if not (
+            self.levels["low"] + half + self.li_space <= self.levels["between"] - self.li_width // 2
+            and self.levels["between"] + self.li_width // 2 + self.li_space <= self.levels["high"] - half
+        ):
+            raise BuildError(f"{template.path}: no li1 wire fits between low and high gate contacts (li.3)")
         for track in range(self.tracks):
             self.levels[f"t{track}"] = self.grid_y0 + track * self.grid_dy
         if self.levels["mid"] + half + self.contact_pdiff > self.p_top - self.p_width_max:
@@ -203,6 +209,7 @@ class Drawing:
     numbers: Numbers
     shapes: list = field(default_factory=list)
     pins: dict = field(default_factory=dict)
+    steps: list = field(default_factory=list)
     mid_band: bool = False
 
     def anchored(self, layer, net, slot, x0, x1, y0, y1, **extra):
@@ -245,12 +252,7 @@ def _contact_rows(numbers, stick, item):
         for device in (stick.device(item.row, item.slot - 1), stick.device(item.row, item.slot + 1))
         if device is not None
     ]
-    if len(set(widths)) > 1:
-        raise BuildError(
-            f"{stick.path}: {item.row} slot {item.slot}: devices of W {widths[0]} and {widths[1]} "
-            "share a diffusion column (poly.7); break the diffusion"
-        )
-    width = to_nm(widths[0])
+    width = to_nm(min(widths))
     names = item.rows or (("n0", "n1") if item.row == "n" else ("p0", "p1", "p2"))
     half = numbers.contact // 2
     fitting = []
@@ -263,9 +265,9 @@ def _contact_rows(numbers, stick, item):
         if fits:
             fitting.append(y)
         elif item.rows:
-            raise BuildError(f"{stick.path}: {item.row} slot {item.slot}: row {name} is outside W {widths[0]}")
+            raise BuildError(f"{stick.path}: {item.row} slot {item.slot}: row {name} is outside W {min(widths)}")
     if not fitting:
-        raise BuildError(f"{stick.path}: {item.row} slot {item.slot}: no contact fits W {widths[0]}")
+        raise BuildError(f"{stick.path}: {item.row} slot {item.slot}: no contact fits W {min(widths)}")
     return width, sorted(fitting)
 
 
@@ -291,6 +293,18 @@ def draw_stick(name, stick, numbers, cell_nets):
         kind = f"{device.row}diff"
         for side in (-1, 1):
             drawing.stretch("diff", "", device.slot, 0, device.slot + side, 0, y0, y1, kind=kind, runs=run)
+
+    # STEPS
+    # Where devices of unequal W share a column, the wider one's diffusion starts at the
+    # column centre, so its gate keeps poly.7 from there and the narrow gate keeps poly.4.
+    for item in stick.diffusions:
+        pair = [stick.device(item.row, item.slot + side) for side in (-1, 1)]
+        if None in pair or pair[0].width == pair[1].width:
+            continue
+        if not item.contacted:
+            raise BuildError(f"{stick.path}: {item.row} slot {item.slot}: unequal W across a diffusion with no contact")
+        narrow, wide = sorted(pair, key=lambda device: device.width)
+        drawing.steps.append((item.slot, narrow.slot, wide.slot))
 
     for item in stick.diffusions:
         run = frozenset([runs[(item.row, item.slot)]])
@@ -430,7 +444,7 @@ def _draw_gate_contact(drawing, contact, net, group):
         margin = half + numbers.npc_margin
         band = (numbers.levels["mid"] - margin, numbers.levels["mid"] + margin)
         y0, y1 = min(y - margin, band[0]), max(y + margin, band[1])
-        drawing.anchored("npc", net, at, -margin, margin, y0, y1, kind="patch")
+        drawing.anchored("npc", "npc", at, -margin, margin, y0, y1, kind="patch")
 
 
 def _draw_wire(drawing, layer, net, points):
@@ -443,15 +457,19 @@ def _draw_wire(drawing, layer, net, points):
         half_width = numbers.mcon // 2 + numbers.met1_enclosure
         end = numbers.mcon // 2 + numbers.met1_enclosure_one
 
-    for first, second in zip(points, points[1:]):
+    # A segment reaches past a polyline end by the end enclosure, and past a corner by half its width.
+    last = len(points) - 1
+    for index, (first, second) in enumerate(zip(points, points[1:])):
         y0 = numbers.levels[first.level]
         y1 = numbers.levels[second.level]
+        reach_first = end if index == 0 else half_width
+        reach_second = end if index + 1 == last else half_width
         if first.slot == second.slot:
-            low, high = sorted((y0, y1))
-            drawing.anchored(layer, net, first.slot, -half_width, half_width, low - end, high + end, kind="wire")
+            (low, low_reach), (high, high_reach) = sorted(((y0, reach_first), (y1, reach_second)))
+            drawing.anchored(layer, net, first.slot, -half_width, half_width, low - low_reach, high + high_reach, kind="wire")
         else:
-            left, right = sorted((first.slot, second.slot))
-            drawing.stretch(layer, net, left, -end, right, end, y0 - half_width, y0 + half_width, kind="wire")
+            (left, left_reach), (right, right_reach) = sorted(((first.slot, reach_first), (second.slot, reach_second)))
+            drawing.stretch(layer, net, left, -left_reach, right, right_reach, y0 - half_width, y0 + half_width, kind="wire")
 
     if layer == "met1":
         half = numbers.mcon // 2
@@ -482,6 +500,31 @@ def build_constraints(drawing, stick_path):
         margin = numbers.edge_margin(shape)
         graph.at_least(ORIGIN, shape.left, margin - shape.x0, f"edge margin of {shape.layer}")
         graph.at_least(shape.right, RIGHT, shape.x1 + margin, f"edge margin of {shape.layer}")
+
+    for column, narrow, wide in drawing.steps:
+        near = numbers.poly_width // 2 + numbers.poly_diff
+        far = numbers.poly_width // 2 + numbers.overhang
+        for gate, distance, rule in ((narrow, near, "poly.4"), (wide, far, "poly.7")):
+            left, right = sorted((column, gate))
+            graph.at_least(variable(left), variable(right), distance, f"{rule} at the step of slot {column}")
+
+    # Rails run the full width, so a shape too close to one can't be mended in x.
+    rails = {
+        "met1": (numbers.rail // 2, numbers.met1_space),
+        "li1": (numbers.rail_li // 2, numbers.li_space),
+        "mcon": (numbers.mcon // 2, numbers.mcon_space),
+    }
+    for shape in drawing.shapes:
+        if shape.layer not in rails:
+            continue
+        half, space = rails[shape.layer]
+        for rail_y, rail_net in ((0, "VGND"), (numbers.height, "VPWR")):
+            gap = max(shape.y0 - (rail_y + half), (rail_y - half) - shape.y1)
+            if gap < space and not (shape.net == rail_net and gap <= 0 and shape.layer != "mcon"):
+                raise BuildError(
+                    f"{stick_path}: {shape.layer} of {shape.net or shape.kind} at {shape.left} "
+                    f"is {gap / 1000:.3f} um from the {rail_net} rail"
+                )
 
     shapes = drawing.shapes
     for index, a in enumerate(shapes):
