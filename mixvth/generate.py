@@ -536,7 +536,10 @@ def build_constraints(drawing, stick_path):
             gap = _y_gap(a, b)
             if gap >= distance:
                 continue
-            joined = a.layer == b.layer and a.net and a.net == b.net and gap <= 0
+            # Pieces of one net whose places are fixed to each other may be bridged by a
+            # third piece, which a pairwise test can't see; signoff's DRC judges those.
+            same_net = a.layer == b.layer and a.net and a.net == b.net
+            joined = same_net and gap <= 0
             first, second = (a, b) if order[a.left] <= order[b.left] else (b, a)
             if order[first.right] < order[second.left]:
                 graph.at_least(
@@ -550,7 +553,7 @@ def build_constraints(drawing, stick_path):
                 x_gap = second.x0 - first.x1
             else:
                 x_gap = -1
-            if x_gap >= distance or joined:
+            if x_gap >= distance or joined or (same_net and x_gap < 0):
                 continue
             raise BuildError(
                 f"{stick_path}: {rule}: {first.layer} of {first.net or first.kind} at {first.left} "

@@ -17,17 +17,22 @@ SIZE_TOLERANCE = 0.001
 class _Reader(db.NetlistSpiceReaderDelegate):
     """Reads the kit's MOS models as four-terminal devices with W and L in um, as the CDL states them."""
 
+    def __init__(self):
+        super().__init__()
+        self.classes = {}
+
     def element(self, circuit, element, name, model, value, nets, parameters):
         if element != "M" or len(nets) != 4:
             return super().element(circuit, element, name, model, value, nets, parameters)
         model = model.lower()
         if model not in MODELS:
             self.error(f"device {name} has model {model}, which the recovery does not know")
-        device_class = circuit.netlist().device_class_by_name(model)
+        device_class = self.classes.get(model)
         if device_class is None:
             device_class = db.DeviceClassMOS4Transistor()
             device_class.name = model
             circuit.netlist().add(device_class)
+            self.classes[model] = device_class
         device = circuit.create_device(device_class, name)
         for terminal, net in zip(("D", "G", "S", "B"), nets):
             device.connect_terminal(terminal, net)

@@ -109,10 +109,13 @@ def lef_text(gds_path, entry, library, rules):
             lines.append("      LAYER pwell ;")
             lines += _rect_lines(_rectangles(pin))
         else:
-            shapes = l2n.shapes_of_net(net, layers["li1"], True)
-            lines.append("      LAYER li1 ;")
-            lines += _rect_lines(_rectangles(shapes))
-            covered["li1"] += shapes
+            for layer in ("li1", "met1"):
+                shapes = l2n.shapes_of_net(net, layers[layer], True)
+                if shapes.is_empty():
+                    continue
+                lines.append(f"      LAYER {layer} ;")
+                lines += _rect_lines(_rectangles(shapes))
+                covered[layer] += shapes
         lines += ["    END", f"  END {port}"]
 
     obstruction = []
