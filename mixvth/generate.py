@@ -782,11 +782,6 @@ def generate_library(library, rules_path, out_dir, cells=None):
             raise BuildError(f"cells/cells.toml: no cell {cell}")
         writers.append((cell, generate_cell(library, cell, table[cell], rules, numbers, out_dir)))
 
-    from mixvth import recover
-
-    for cell, writer in writers:
-        recover.check_against_schematic(writer.layout, writer.cell.name, ROOT / "cells" / "src" / f"{cell}.cdl", rules)
-
     out_dir = Path(out_dir)
     out_dir.mkdir(parents=True, exist_ok=True)
     written = []

@@ -145,10 +145,12 @@ def verilog_text(cell, entry, library):
     declarations = [
         f"    {'input ' if port in entry['inputs'] else 'output'} {port}" for port in signals
     ]
-    lines.append(",\n".join(declarations))
+    if declarations:
+        lines.append(",\n".join(declarations))
     if supplies:
         lines.append("`ifdef USE_POWER_PINS")
-        lines.append("".join(f"  , inout {port}\n" for port in supplies).rstrip("\n"))
+        for index, port in enumerate(supplies):
+            lines.append(f"  {', ' if signals or index else '  '}inout {port}")
         lines.append("`endif")
     lines.append(");")
     for output in entry["outputs"]:

@@ -1,0 +1,26 @@
+# mixvth_retarget
+
+SKY130 standard cells for dual-rail four-phase logic, and the Python retargeter
+that moves them from 2.72 um rows into a 12-track, 4.08 um template while giving
+each transistor a threshold type from its state in the spacer phase. The plan is
+in `doc/` and the shared architecture notes.
+
+## Commands
+
+| command | what it does |
+| --- | --- |
+| `make` | the main job: rule table, cell layouts, LEF and Verilog views, and a summary of cell sizes |
+| `make check` | the tests: unit tests, the main job, and `signoff run` on every library configuration |
+
+`make gds LIB=mv272` stops at the layouts. `make update-views` copies freshly
+built LEF and Verilog over the committed ones.
+
+## Tools we need
+
+- `signoff`, the project's sign-off command. Its last line is the verdict, and
+  only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
+  failed is listed in `signoff/pending`.
+- Python 3.11 with the `klayout` module, Magic, Netgen, ngspice and KLayout on
+  `PATH`, and the sky130A kit under `$PDK_ROOT`.
+
+`.ci/run` installs the Python packages into `build/venv` and runs `make check`.
