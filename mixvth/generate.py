@@ -66,7 +66,8 @@ class Numbers:
         self.tracks = int(template.um("pin_grid", "tracks"))
         self.nwell_bottom = template.nm("well", "nwell_bottom")
         self.nwell_overhang = template.nm("well", "nwell_overhang")
-        self.hvtp_bottom = template.nm("implant", "hvtp_bottom")
+        self.hvtp_band = template.um("implant", "hvtp_full_width") is True
+        self.hvtp_bottom = template.nm("implant", "hvtp_bottom") if self.hvtp_band else None
         self.nsdm_top = template.nm("implant", "nsdm_top")
         self.psdm_bottom = template.nm("implant", "psdm_bottom")
         self.select_overhang = template.nm("implant", "select_overhang")
@@ -76,7 +77,6 @@ class Numbers:
         self.n_width_max = template.nm("device", "n_width_max")
         self.p_width_max = template.nm("device", "p_width_max")
         self.margin = template.nm("device", "diffusion_margin")
-        self.pitch = template.nm("device", "column_pitch")
 
         self.poly_width = value("poly.1a")
         self.poly_space = value("poly.2")
@@ -276,7 +276,6 @@ def draw_stick(name, stick, numbers, cell_nets):
     runs = _runs(stick)
     half = numbers.contact // 2
     diff_half = half + numbers.diff_enclosure_one
-    poly_half = numbers.poly_width // 2
 
     for device in stick.devices:
         if device.width < numbers.width_min / 1000 - 1e-9:
@@ -641,7 +640,8 @@ def draw_frame(writer, numbers, width, poly_contacts, select=True):
         for x in range(numbers.grid_x0, width, numbers.grid_dx):
             writer.box("mcon", x - mcon_half, y - mcon_half, x + mcon_half, y + mcon_half)
     writer.box("nwell", -overhang, numbers.nwell_bottom, width + overhang, height + overhang)
-    writer.box("hvtp", 0, numbers.hvtp_bottom, width, height)
+    if numbers.hvtp_band:
+        writer.box("hvtp", 0, numbers.hvtp_bottom, width, height)
     if select:
         writer.box("nsdm", 0, -numbers.select_overhang, width, numbers.nsdm_top)
         writer.box("psdm", 0, numbers.psdm_bottom, width, height + numbers.select_overhang)
@@ -692,6 +692,20 @@ def render(drawing, position, width, writer):
         writer.text("li1.label", net, x, y)
 
 
+def check_edge_margins(drawing, position, width):
+    """Every drawn shape keeps half its layer's spacing from both side edges (design review, issue 6)."""
+    numbers = drawing.numbers
+    for shape in drawing.shapes:
+        margin = numbers.edge_margin(shape)
+        x0 = position[shape.left] + shape.x0
+        x1 = position[shape.right] + shape.x1
+        if x0 < margin or x1 > width - margin:
+            raise BuildError(
+                f"{drawing.name}: {shape.layer} of {shape.net or shape.kind} at x {x0 / 1000:.3f} to "
+                f"{x1 / 1000:.3f} um is within {margin / 1000:.3f} um of a side edge"
+            )
+
+
 # SPECIAL CELLS
 
 def draw_tap(writer, numbers):
@@ -707,7 +721,7 @@ def draw_tap(writer, numbers):
     area = max(to_nm(rules.value("psd.10b") * 1000), to_nm(rules.value("nsd.10b") * 1000))
     tap_y = max(half + numbers.tap_enclosure_one, -(-area // (2 * tap_x)) // 2)
     tap_y = -(-tap_y // 5) * 5
-    if tap_x < half:
+    if tap_x < half or x - tap_x < numbers.diff_space // 2:
         raise BuildError("TAP: the site is too narrow for a contacted tie (difftap.3, licon.1)")
 
     # Each tie sits in the middle of its own implant, which keeps the spacing of the
@@ -744,7 +758,7 @@ def cell_name(library, cell):
     return f"{library}__{cell}"
 
 
-def generate_cell(library, cell, entry, rules, numbers, out_dir):
+def generate_cell(library, cell, entry, rules, numbers):
     name = cell_name(library, cell)
     writer = Writer(rules, name)
     ports = entry["ports"]
@@ -761,6 +775,7 @@ def generate_cell(library, cell, entry, rules, numbers, out_dir):
         signals = [port for port in ports if port not in ("VGND", "VPWR", "VPB", "VNB")]
         drawing = draw_stick(name, stick, numbers, signals)
         position, width = solve(drawing, stick_path)
+        check_edge_margins(drawing, position, width)
         render(drawing, position, width, writer)
         draw_frame(writer, numbers, width, poly_contacts=drawing.mid_band)
     draw_power_labels(writer, numbers, width, ports)
@@ -780,7 +795,7 @@ def generate_library(library, rules_path, out_dir, cells=None):
     for cell in names:
         if cell not in table:
             raise BuildError(f"cells/cells.toml: no cell {cell}")
-        writers.append((cell, generate_cell(library, cell, table[cell], rules, numbers, out_dir)))
+        writers.append((cell, generate_cell(library, cell, table[cell], rules, numbers)))
 
     out_dir = Path(out_dir)
     out_dir.mkdir(parents=True, exist_ok=True)
