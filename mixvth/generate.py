@@ -73,6 +73,8 @@ class Numbers:
         self.select_overhang = template.nm("implant", "select_overhang")
         self.npc_margin = template.nm("implant", "npc_margin")
         self.length = template.nm("device", "length")
+        if self.length < value("poly.1a"):
+            raise BuildError(f"{template.path}: device length is under poly.1a")
         self.width_min = template.nm("device", "width_min")
         self.n_width_max = template.nm("device", "n_width_max")
         self.p_width_max = template.nm("device", "p_width_max")
@@ -370,6 +372,7 @@ def _draw_gates(drawing, stick, runs):
     half = numbers.contact // 2
     poly_half = numbers.poly_width // 2
     contacts = {(contact.slot, contact.part): contact for contact in stick.contacts}
+    gate_half = numbers.length // 2
 
     for slot in range(1, stick.slots, 2):
         n_device = stick.device("n", slot)
@@ -405,7 +408,7 @@ def _draw_gates(drawing, stick, runs):
             if p_part:
                 bottom = min(bottom, numbers.p_top - to_nm(p_part.width) - numbers.endcap)
             drawing.anchored(
-                "poly", net, slot, -poly_half, poly_half, bottom, top, kind="gate", group=group, runs=device_runs
+                "poly", net, slot, -gate_half, gate_half, bottom, top, kind="gate", group=group, runs=device_runs
             )
             if contact.contacted:
                 _draw_gate_contact(drawing, contact, net, group)

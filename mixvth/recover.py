@@ -26,7 +26,7 @@ class _Reader(db.NetlistSpiceReaderDelegate):
             return super().element(circuit, element, name, model, value, nets, parameters)
         model = model.lower()
         if model not in MODELS:
-            self.error(f"device {name} has model {model}, which the recovery does not know")
+            self.error(f"device {element}{name} has model {model}, which the recovery does not know")
         device_class = self.classes.get(model)
         if device_class is None:
             device_class = db.DeviceClassMOS4Transistor()
