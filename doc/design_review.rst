@@ -11,10 +11,11 @@ The first slice (issue 2) built these parts, and nothing else.
 - The rule table, ``mixvth.rules``.
 - The templates ``templates/row272.toml`` and ``templates/track12.toml``.
 - The mv272 generator, ``mixvth.generate``, with sticks in ``cells/sticks/`` for INV_1, MUX2_TG, EBUFN_2, AND2_MT, TAP and FILL.
+- The device and net recovery, ``mixvth.recover``, which the LEF writer and the unit tests use.
 - The LEF and Verilog views of these six cells.
-- ``signoff run signoff/mv272.toml`` in CI, with the checks drc, abutment, lvs, pex, lef and original on the six cells.
+- ``signoff run signoff/mv272.toml`` in CI, with the checks drc, abutment, lvs, pex, lef, original, logic, rebuilt and faults on the six cells, and one planted fault.
 
-Liberty and characterisation, the routed blocks, the mv12t and mv272b libraries, the retargeter steps after the generator's own recovery check, the spec rows and their testbenches, the planted faults, ``make ff``, the hold test and the power-switch cells are not built.
+Liberty and characterisation, the routed blocks, the mv12t and mv272b libraries, the retargeter steps remap, stretch, compact and implants, the spec rows and their testbenches, the other planted faults, ``make ff``, the hold test and the power-switch cells are not built.
 
 Findings R1 to R10
 ------------------
@@ -40,7 +41,7 @@ Findings R1 to R10
      - The BUF_2 output column has an hvt pfet over an lvt nfet on one poly. Once lvtn.9 holds the two gates apart, a 2.72 um row leaves less width between the end-caps than the two devices need. AND2_MT, OR2_MT, MUX2_TG and AND4_MT fail the same way. The compactor cannot split a poly and finds a positive cycle.
      - high
      - The reverse direction restores the source threshold plan, as the kit does, and mv272b is LVS-checked against ``cells/src``. Each MT cell is still tried with its own types in the 2.72 um template as a study, and the compactor reports its infeasible cycle with the rule names.
-     - Not built yet: the mv272b library with ``signoff run signoff/mv272b.toml``, and the feasibility table in ``doc/results.md``, which needs ``mixvth.compact``.
+     - Not built yet: the mv272b library with ``signoff run signoff/mv272b.toml``, and the feasibility table in ``doc/results.md``, which needs the layout compactor of the retargeter.
    * - R3
      - Inset hvtp islands clash with kit cells in 2.72 um rows.
      - Kit cells draw hvtp from the cell edge. An island of ours kept 0.19 um inside the edge lands that close to the kit's band, below hvtp.2. The abutment check and kit fillers in the routed block both hit it.
@@ -52,7 +53,7 @@ Findings R1 to R10
      - With the build chained through ``signoff extract`` and characterisation, each layout fault fails before the check meant to catch it. Recovery refuses the EBUFN_2 cut, the remap fault stops ``signoff extract`` on AND4_MT, the swapped MUX2_TG leaves an arc that never switches, and a dropped poly.4 can let field poly form a device that the retargeter refuses.
      - high
      - Layout faults build with ``make gds LIB=...`` only and leave the committed Liberty alone. The EBUFN_2 cut is planted in the mv272 generator, and the retargeter's refusal of the same cut is a second fault with ``command`` and ``says``. The compactor fault drops the poly.8 end-cap rule, which leaves every device in place.
-     - Not built yet: ``make gds``, the patches in ``tests/faults/`` and their ``[[fault]]`` entries in ``signoff/mv272.toml`` and ``signoff/mv12t.toml``, and so the faults check of signoff run.
+     - ``make gds LIB=mv272`` stops at the layouts, and the generator writes a layout that differs from its schematic rather than refusing it. The EBUFN_2 cut is ``tests/faults/ebufn2_enable_cut.patch`` with its ``[[fault]]`` entry in ``signoff/mv272.toml``, caught by lvs on mv272__EBUFN_2 in the faults check of ``signoff run signoff/mv272.toml``. Not built yet: the other faults of the plan and their entries in ``signoff/mv12t.toml``.
    * - R5
      - ORFS rejects the structural bus netlist or reshapes it.
      - Yosys ``check -assert`` stops on the multiply-driven bus nets. Past that, repair_timing, remove_buffers and buffer_ports can remove BUF_2 or resize INV_1, and the routed check then finds a row cell unused.
@@ -124,14 +125,14 @@ Issue 6 was filed from reading the plan, and nothing in it was simulated. We res
      - Abutted cells can short, because only implants and gates keep away from the side edge.
      - The edge policy gives diffusion, poly and li1 no margin. Two cells side by side can then break a spacing rule or join unlike nets across the boundary.
      - fixed for mv272, not built yet for mv12t
-     - The mv272 generator keeps every shape that is not meant to join its neighbour at least half its layer's spacing rule from each side edge. Only the rails, the n-well, the nsdm, psdm, npc and hvtp bands and the marker run to the edge. The margins are constraints of the generator's x solver (``Numbers.edge_margin`` in ``mixvth/generate.py``). The mv12t compactor takes the same margins into its boundary constraints when it is built.
-     - ``signoff run signoff/mv272.toml``, check abutment, which judges every pair and flip of our cells. Not built yet: ``mixvth.compact`` and the abutment check of ``signoff/mv12t.toml``.
+     - The mv272 generator keeps every shape that is not meant to join its neighbour at least half its layer's spacing rule from each side edge. Only the rails, the n-well, the nsdm, psdm, hvtp and mid npc bands and the marker run to the edge. The margins are constraints of the generator's x solver (``Numbers.edge_margin`` in ``mixvth/generate.py``), and ``check_edge_margins`` holds every solved cell to them before it is drawn. The mv12t compactor takes the same margins into its boundary constraints when it is built.
+     - ``signoff run signoff/mv272.toml``, check abutment, which judges every pair and flip of our cells, and ``tests/test_generate.py``, which puts a shape at the margin and just past it. Not built yet: the mv12t compactor and the abutment check of ``signoff/mv12t.toml``.
    * - 3
      - The LEF carries no antenna data.
      - Without ANTENNAGATEAREA and ANTENNADIFFAREA the router's antenna check sees no gate or diffusion area on our pins.
      - fixed for mv272
      - The LEF writer in ``mixvth/views.py`` writes both figures from the recovered devices (see the antenna table below). Every library's LEF comes from this one writer.
-     - A hand check compares one figure with the layout. INV_1 input A has gates of W 0.65 um and 1.0 um at L 0.15 um, so its ANTENNAGATEAREA is 0.2475 um². Not built yet: the LEF of mv12t and mv272b.
+     - ``tests/test_views.py`` compares the gate area of INV_1 input A with a hand calculation (W 0.65 um and 1.0 um at L 0.15 um, so 0.2475 um²), and the diffusion area of output Y with a second computation from the layout. Not built yet: the LEF of mv12t and mv272b.
 
 Power-switch enable
 ~~~~~~~~~~~~~~~~~~~

@@ -2,8 +2,9 @@
 
 SKY130 standard cells for dual-rail four-phase logic, and the Python retargeter
 that moves them from 2.72 um rows into a 12-track, 4.08 um template while giving
-each transistor a threshold type from its state in the spacer phase. The plan is
-in `doc/` and the shared architecture notes.
+each transistor a threshold type from its state in the spacer phase.
+`doc/generator.md` describes the source cell generator and `doc/design_review.rst`
+the review findings with their fixes and tests.
 
 ## Commands
 

@@ -1,0 +1,61 @@
+# Source cell generator
+
+`mixvth.generate` draws each mv272 cell from a stick in `cells/sticks/CELL.toml`.
+The stick fixes the order of gates and diffusions, the level of every contact and
+wire, and which nets use poly or met1. The generator takes every position in y
+from the template and the rule table, and solves the positions in x from the
+rules. No coordinate is typed in a stick.
+
+## Rows and slots
+
+The rows `n` and `p` list one token per slot, left to right. Even slots are
+diffusion columns and odd slots are gate columns.
+
+| token | in a diffusion slot | in a gate slot |
+| --- | --- | --- |
+| `NET` | contacted diffusion of NET | not allowed |
+| `~NET` | shared diffusion without contact, inside a series stack | not allowed |
+| `NET:W` | not allowed | a device with gate NET and width W in um |
+| `.` | no diffusion | no device |
+
+Nfets sit on the bottom edge of the n diffusion and pfets on the top edge of the
+p diffusion. Devices of unequal W may share a contacted column. The wider device
+then keeps poly.7 from the column centre and the narrower gate keeps poly.4, as
+the kit's stepped diffusions do.
+
+## Levels
+
+A level names a height. `n0` and `n1` are the contact rows of the n diffusion,
+`p0` to `p2` those of the p diffusion. `mid` is the gate contact band that a
+0.65 um nfet and a 1.0 um pfet leave between them. `low` and `high` are gate
+contacts beside narrow devices, and a wire at `between` touches one at `mid`
+and passes both. `via_n` and `via_p` hold met1 just clear of the rails, and
+`t0` to `t7` are the pin grid tracks. Every value follows from
+`templates/row272.toml` and the rules it names.
+
+## Sections
+
+| section | key | value |
+| --- | --- | --- |
+| `[contact]` | gate slot, or `SLOT.n` and `SLOT.p` where the two rows hold different gates | `LEVEL`, `LEVEL@SLOT` for a contact beside its gate, `/v` for a tall li1 pad, `poly@LEVEL` for a gate that reaches a poly wire and has no contact |
+| `[rows]` | `SLOT.n` or `SLOT.p` | the contact rows to draw, where a wire must pass the column |
+| `[li1]`, `[poly]`, `[met1]` | net | polylines of `SLOT:LEVEL` points; in met1 a `*` marks an mcon |
+| `[pin]` | port | `SLOT:tK`, a pin grid track on li1 anchored at that slot |
+
+## Solving
+
+Every distinct slot is one variable in x. Each pair of shapes on layers that a
+rule binds, and whose heights come closer than the rule, gives a difference
+constraint in x with the rule's name. Shapes that span several slots and meet a
+shape of another net at the same height are a stick error, because no position
+in x can mend them. Every shape also keeps half its layer's spacing from both
+side edges, so that any two cells abut in either flip. `mixvth.compact` finds the
+least positions, then pins are moved right until each covers a grid crossing,
+and the width is rounded up to whole sites.
+
+## Views
+
+The LEF writer extracts the layout with `mixvth.recover` and writes li1 and met1
+of each signal net as its pin, other metal as obstruction, and the antenna areas
+of each signal pin. The Verilog writer takes the function and three-state
+expression of each cell from `cells/cells.toml`.
