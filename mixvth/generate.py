@@ -1,4 +1,5 @@
 import math
+from functools import reduce
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -111,6 +112,10 @@ class Numbers:
         self.met1_enclosure = value("met1.4")
         self.met1_enclosure_one = value("met1.5")
         self.npc_space = value("npc.2")
+
+        # The coarsest grid on which every length rule lies; the kit's is 5 nm.
+        lengths = [to_nm(rule.value) for rule in rules.rules.values() if rule.unit == "um" and rule.value > 0]
+        self.grid = reduce(math.gcd, lengths)
 
         self.n_bottom = self.margin
         self.p_top = self.height - self.margin
@@ -723,7 +728,7 @@ def draw_tap(writer, numbers):
     tap_x = (width - numbers.diff_space) // 2
     area = max(to_nm(rules.value("psd.10b") * 1000), to_nm(rules.value("nsd.10b") * 1000))
     tap_y = max(half + numbers.tap_enclosure_one, -(-area // (2 * tap_x)) // 2)
-    tap_y = -(-tap_y // 5) * 5
+    tap_y = -(-tap_y // numbers.grid) * numbers.grid
     if tap_x < half or x - tap_x < numbers.diff_space // 2:
         raise BuildError("TAP: the site is too narrow for a contacted tie (difftap.3, licon.1)")
 
@@ -733,8 +738,9 @@ def draw_tap(writer, numbers):
     nsdm_strip = to_nm(rules.value("nsdm.2")) - select
     p_band = (nsdm_strip, numbers.psdm_bottom - to_nm(rules.value("psdm.1")))
     n_band = (numbers.nsdm_top + to_nm(rules.value("nsdm.1")), numbers.height + select - to_nm(rules.value("psdm.2")))
-    p_centre = (sum(p_band) // 2) // 5 * 5
-    n_centre = (sum(n_band) // 2) // 5 * 5
+    grid = numbers.grid
+    p_centre = (sum(p_band) // 2) // grid * grid
+    n_centre = (sum(n_band) // 2) // grid * grid
 
     if p_centre + tap_y + numbers.nwell_ptap > numbers.nwell_bottom:
         raise BuildError("TAP: the substrate tie reaches the n-well (difftap.11)")
