@@ -1,6 +1,6 @@
 import math
-from functools import reduce
 from dataclasses import dataclass, field
+from functools import reduce
 from pathlib import Path
 
 import klayout.db as db
@@ -225,7 +225,7 @@ class Drawing:
 
     def stretch(self, layer, net, left_slot, x0, right_slot, x1, y0, y1, **extra):
         if right_slot < left_slot:
-            left_slot, right_slot, x0, x1 = right_slot, left_slot, x0, x1
+            raise BuildError(f"{self.name}: {layer} of {net} runs from slot {left_slot:g} back to {right_slot:g}")
         self.shapes.append(
             Shape(layer, net, y0, y1, variable(left_slot), x0, variable(right_slot), x1, **extra)
         )
@@ -297,8 +297,8 @@ def draw_stick(name, stick, numbers, cell_nets):
         y0, y1 = _row_span(numbers, device.row, width)
         run = frozenset([runs[(device.row, device.slot)]])
         kind = f"{device.row}diff"
-        for side in (-1, 1):
-            drawing.stretch("diff", "", device.slot, 0, device.slot + side, 0, y0, y1, kind=kind, runs=run)
+        drawing.stretch("diff", "", device.slot - 1, 0, device.slot, 0, y0, y1, kind=kind, runs=run)
+        drawing.stretch("diff", "", device.slot, 0, device.slot + 1, 0, y0, y1, kind=kind, runs=run)
 
     # STEPS
     # Where devices of unequal W share a column, the wider one's diffusion starts at the
