@@ -1,4 +1,3 @@
-import os
 from pathlib import Path
 
 import klayout.db as db
@@ -8,14 +7,15 @@ from mixvth import cells as cell_table
 from mixvth import generate, recover, rules, template
 from mixvth.errors import BuildError
 
+from conftest import kit_rule_files
+
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "generate"
 
 
 @pytest.fixture(scope="module")
-def table():
-    kit = Path(os.environ["PDK_ROOT"]) / os.environ.get("PDK", "sky130A")
-    return rules.build_table(kit / "libs.tech/magic/sky130A.tech", kit / "libs.tech/klayout/drc/sky130A_mr.drc")
+def table(kit_table):
+    return kit_table
 
 
 @pytest.fixture(scope="module")
@@ -126,8 +126,7 @@ def test_garbled_stick_names_file_and_leaves_no_gds(tmp_path, monkeypatch):
     monkeypatch.setattr(generate, "ROOT", tmp_path)
 
     rules_path = tmp_path / "rules.json"
-    kit = Path(os.environ["PDK_ROOT"]) / os.environ.get("PDK", "sky130A")
-    rules.build_table(kit / "libs.tech/magic/sky130A.tech", kit / "libs.tech/klayout/drc/sky130A_mr.drc").write(rules_path)
+    rules.build_table(*kit_rule_files()).write(rules_path)
     out = tmp_path / "gds"
     with pytest.raises(BuildError, match=r"MUX2_TG\.toml: contact 11: unknown level 'middle'"):
         generate.generate_library("mv272", rules_path, out)

@@ -1,4 +1,3 @@
-import os
 from pathlib import Path
 
 import klayout.db as db
@@ -13,9 +12,8 @@ CASES = ROOT / "tests" / "cases" / "recover"
 
 
 @pytest.fixture(scope="module")
-def table():
-    kit = Path(os.environ["PDK_ROOT"]) / os.environ.get("PDK", "sky130A")
-    return rules.build_table(kit / "libs.tech/magic/sky130A.tech", kit / "libs.tech/klayout/drc/sky130A_mr.drc")
+def table(kit_table):
+    return kit_table
 
 
 @pytest.fixture()

@@ -1,4 +1,3 @@
-import os
 import re
 import shutil
 import subprocess
@@ -15,9 +14,8 @@ ROOT = Path(__file__).resolve().parent.parent
 
 
 @pytest.fixture(scope="module")
-def table():
-    kit = Path(os.environ["PDK_ROOT"]) / os.environ.get("PDK", "sky130A")
-    return rules.build_table(kit / "libs.tech/magic/sky130A.tech", kit / "libs.tech/klayout/drc/sky130A_mr.drc")
+def table(kit_table):
+    return kit_table
 
 
 @pytest.fixture(scope="module")
