@@ -17,3 +17,10 @@ def kit_rule_files():
 @pytest.fixture(scope="session")
 def kit_table():
     return rules.build_table(*kit_rule_files())
+
+
+@pytest.fixture(scope="session")
+def kit_rules_path(kit_table, tmp_path_factory):
+    path = tmp_path_factory.mktemp("rules") / "rules.json"
+    kit_table.write(path)
+    return path

@@ -7,8 +7,6 @@ from mixvth import cells as cell_table
 from mixvth import generate, recover, rules, template
 from mixvth.errors import BuildError
 
-from conftest import kit_rule_files
-
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "generate"
 
@@ -112,7 +110,7 @@ def test_step_across_diffusion_without_contact_fails(numbers):
 
 # BAD INPUT
 
-def test_garbled_stick_names_file_and_leaves_no_gds(tmp_path, monkeypatch):
+def test_garbled_stick_names_file_and_leaves_no_gds(tmp_path, monkeypatch, kit_rules_path):
     sticks = tmp_path / "cells" / "sticks"
     sticks.mkdir(parents=True)
     for path in (ROOT / "cells" / "sticks").glob("*.toml"):
@@ -125,17 +123,15 @@ def test_garbled_stick_names_file_and_leaves_no_gds(tmp_path, monkeypatch):
     (tmp_path / "cells" / "cells.toml").write_text((ROOT / "cells" / "cells.toml").read_text())
     monkeypatch.setattr(generate, "ROOT", tmp_path)
 
-    rules_path = tmp_path / "rules.json"
-    rules.build_table(*kit_rule_files()).write(rules_path)
     out = tmp_path / "gds"
     with pytest.raises(BuildError, match=r"MUX2_TG\.toml: contact 11: unknown level 'middle'"):
-        generate.generate_library("mv272", rules_path, out)
+        generate.generate_library("mv272", kit_rules_path, out)
     assert not out.exists() or not list(out.iterdir())
 
 
-def test_unknown_cell_names_the_table(tmp_path):
+def test_unknown_cell_names_the_table(tmp_path, kit_rules_path):
     with pytest.raises(BuildError, match="cells/cells.toml: no cell NAND9"):
-        generate.generate_library("mv272", ROOT / "build" / "rules.json", tmp_path, cells=["NAND9"])
+        generate.generate_library("mv272", kit_rules_path, tmp_path, cells=["NAND9"])
 
 
 def test_missing_rule_table_names_the_file(tmp_path):

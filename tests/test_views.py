@@ -89,10 +89,10 @@ def test_lef_starts_with_its_generator_and_has_the_site(gds, table):
 
 # BAD INPUT
 
-def test_missing_layout_names_the_file_and_writes_nothing(tmp_path, gds):
+def test_missing_layout_names_the_file_and_writes_nothing(tmp_path, gds, kit_rules_path):
     out = tmp_path / "lef"
     with pytest.raises(BuildError, match=r"mv272__MUX2_TG\.gds: layout not found"):
-        views.write_views("lef", "mv272", gds, out, ROOT / "build" / "rules.json", cells=["INV_1", "MUX2_TG"])
+        views.write_views("lef", "mv272", gds, out, kit_rules_path, cells=["INV_1", "MUX2_TG"])
     assert not out.exists()
 
 
