@@ -34,7 +34,7 @@ update-views: views
 	cp $(BUILD)/$(LIB)/verilog/*.v cells/verilog/$(LIB)/
 
 summary:
-	@$(PYTHON) tools/summary.py $(LIBRARIES)
+	@$(MIXVTH) summary $(LIBRARIES)
 
 # TESTS AND SIGN-OFF
 test:

@@ -52,6 +52,23 @@ def run_views(args):
     print(f"mixvth views {args.kind}: {len(written)} files in {args.out}")
 
 
+def run_summary(args):
+    import klayout.db as db
+
+    from mixvth import rules
+
+    table = rules.load(Path(args.rules))
+    for library in args.libs:
+        print(f"{library}:")
+        for path in sorted(Path(f"build/{library}/gds").glob("*.gds")):
+            layout = db.Layout()
+            layout.read(str(path))
+            cell = layout.top_cell()
+            boundary = db.Region(cell.begin_shapes_rec(layout.layer(*table.layer("prbndry")))).bbox()
+            width, height = boundary.width() * layout.dbu, boundary.height() * layout.dbu
+            print(f"  {cell.name:24} {width:5.2f} x {height:4.2f} um  {width * height:6.2f} um2")
+
+
 def parser():
     top = argparse.ArgumentParser(prog="mixvth")
     steps = top.add_subparsers(dest="step", required=True)
@@ -77,6 +94,10 @@ def parser():
     p.add_argument("--out", required=True)
     p.add_argument("--cells", nargs="+", metavar="CELL")
     p.set_defaults(run=run_views)
+    p = steps.add_parser("summary", help="print the size of every built cell")
+    p.add_argument("libs", nargs="+")
+    p.add_argument("--rules", default="build/rules.json")
+    p.set_defaults(run=run_summary)
     return top
 
 

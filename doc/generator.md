@@ -53,6 +53,17 @@ side edges, so that any two cells abut in either flip. `mixvth.compact` finds th
 least positions, then pins are moved right until each covers a grid crossing,
 and the width is rounded up to whole sites.
 
+## Templates and cell table
+
+Template values are kit conventions of sky130_fd_sc_hd or our own requirements.
+A string value is a formula over rules in braces, such as
+`"{poly.2} / 2 + {poly.8}"`, which `mixvth.template` evaluates against
+`build/rules.json`.
+
+In `cells/cells.toml`, functions use Liberty operators. A three-state output
+floats while its `three_state` expression is true. The spacer vector gives the
+level of each input in the spacer state of dual-rail four-phase logic.
+
 ## Views
 
 The LEF writer extracts the layout with `mixvth.recover` and writes li1 and met1
