@@ -117,6 +117,17 @@ class Numbers:
         lengths = [to_nm(rule.value) for rule in rules.rules.values() if rule.unit == "um" and rule.value > 0]
         self.grid = reduce(math.gcd, lengths)
 
+        # Same-layer spacing, which also sets each layer's margin from the side edges
+        self.spacing = {
+            "diff": (self.diff_space, "difftap.3"),
+            "poly": (self.poly_space, "poly.2"),
+            "licon1": (self.contact_space, "licon.2"),
+            "li1": (self.li_space, "li.3"),
+            "mcon": (self.mcon_space, "mcon.2"),
+            "met1": (self.met1_space, "met1.2"),
+            "npc": (self.npc_space, "npc.2"),
+        }
+
         self.n_bottom = self.margin
         self.p_top = self.height - self.margin
         half = self.contact // 2
@@ -165,16 +176,9 @@ class Numbers:
         if a.layer == b.layer:
             if a.group and a.group == b.group:
                 return None
-            if a.layer == "diff":
-                return None if a.runs & b.runs else (self.diff_space, "difftap.3")
-            return {
-                "poly": (self.poly_space, "poly.2"),
-                "li1": (self.li_space, "li.3"),
-                "licon1": (self.contact_space, "licon.2"),
-                "mcon": (self.mcon_space, "mcon.2"),
-                "met1": (self.met1_space, "met1.2"),
-                "npc": (self.npc_space, "npc.2"),
-            }.get(a.layer)
+            if a.layer == "diff" and a.runs & b.runs:
+                return None
+            return self.spacing.get(a.layer)
         if pair == {"poly", "diff"}:
             poly, diff = (a, b) if a.layer == "poly" else (b, a)
             if poly.kind == "gate" and poly.runs & diff.runs:
@@ -197,15 +201,7 @@ class Numbers:
 
     def edge_margin(self, shape):
         """Implant edge policy for every layer: half the layer's spacing from each side edge."""
-        return {
-            "diff": self.diff_space,
-            "poly": self.poly_space,
-            "licon1": self.contact_space,
-            "li1": self.li_space,
-            "mcon": self.mcon_space,
-            "met1": self.met1_space,
-            "npc": self.npc_space,
-        }[shape.layer] // 2
+        return self.spacing[shape.layer][0] // 2
 
 
 # STICK TO SHAPES
@@ -516,15 +512,11 @@ def build_constraints(drawing, stick_path):
             graph.at_least(variable(left), variable(right), distance, f"{rule} at the step of slot {column}")
 
     # Rails run the full width, so a shape too close to one can't be mended in x.
-    rails = {
-        "met1": (numbers.rail // 2, numbers.met1_space),
-        "li1": (numbers.rail_li // 2, numbers.li_space),
-        "mcon": (numbers.mcon // 2, numbers.mcon_space),
-    }
+    rail_halves = {"met1": numbers.rail // 2, "li1": numbers.rail_li // 2, "mcon": numbers.mcon // 2}
     for shape in drawing.shapes:
-        if shape.layer not in rails:
+        if shape.layer not in rail_halves:
             continue
-        half, space = rails[shape.layer]
+        half, space = rail_halves[shape.layer], numbers.spacing[shape.layer][0]
         for rail_y, rail_net in ((0, "VGND"), (numbers.height, "VPWR")):
             gap = max(shape.y0 - (rail_y + half), (rail_y - half) - shape.y1)
             if gap < space and not (shape.net == rail_net and gap <= 0 and shape.layer != "mcon"):

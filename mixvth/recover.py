@@ -119,19 +119,13 @@ def extract(layout, cell_name, rules):
 
     for region in (sd, poly, licon, li1, mcon, met1, nwell, n_tie, p_tie, substrate):
         l2n.connect(region)
-    l2n.connect(sd, licon)
-    l2n.connect(poly, licon)
-    l2n.connect(n_tie, licon)
-    l2n.connect(p_tie, licon)
-    l2n.connect(n_tie, nwell)
-    l2n.connect(p_tie, substrate)
-    l2n.connect(licon, li1)
-    l2n.connect(li1, mcon)
-    l2n.connect(mcon, met1)
-    l2n.connect(li1, li1_label)
-    l2n.connect(met1, met1_label)
-    l2n.connect(nwell, nwell_label)
-    l2n.connect(substrate, pwell_label)
+    joins = (
+        (sd, licon), (poly, licon), (n_tie, licon), (p_tie, licon), (n_tie, nwell), (p_tie, substrate),
+        (licon, li1), (li1, mcon), (mcon, met1),
+        (li1, li1_label), (met1, met1_label), (nwell, nwell_label), (substrate, pwell_label),
+    )
+    for lower, upper in joins:
+        l2n.connect(lower, upper)
 
     l2n.extract_netlist()
     netlist = l2n.netlist()
