@@ -1,29 +1,42 @@
-PYTHON ?= python3
+PYTHON3 ?= python3
+VENV = .venv
+PYTHON = $(VENV)/bin/python
 MIXVTH = $(PYTHON) -m mixvth.cli
 LIB ?= mv272
 BUILD = build
 LIBRARIES = mv272
 
-.PHONY: all rules gds lef verilog views update-views summary test signoff check clean
+# The rule table is remade when its reader or either kit file changes.
+KIT_FILES := $(shell $(PYTHON3) -m mixvth.cli kit)
+
+.PHONY: all env rules gds lef verilog views update-views summary test signoff check clean
 
 # MAIN JOB
-all:
+all: env
 	@for lib in $(LIBRARIES); do $(MAKE) --no-print-directory views LIB=$$lib || exit 1; done
 	@$(MAKE) --no-print-directory summary
 
+# The environment lives outside build/, so that make clean leaves it working.
+env: $(VENV)/ready
+
+$(VENV)/ready: pyproject.toml
+	$(PYTHON3) -m venv --system-site-packages $(VENV)
+	$(PYTHON) -m pip install -q -e '.[test]'
+	touch $@
+
 rules: $(BUILD)/rules.json
 
-$(BUILD)/rules.json:
+$(BUILD)/rules.json: mixvth/rules.py $(KIT_FILES) | env
 	$(MIXVTH) rules --out $@
 
 gds: rules
-	$(MIXVTH) generate --lib $(LIB) --out $(BUILD)/$(LIB)/gds
+	$(MIXVTH) generate --lib $(LIB) --build $(BUILD)
 
 lef: gds
-	$(MIXVTH) views lef --lib $(LIB) --gds $(BUILD)/$(LIB)/gds --out $(BUILD)/$(LIB)/lef
+	$(MIXVTH) views lef --lib $(LIB) --build $(BUILD)
 
-verilog:
-	$(MIXVTH) views verilog --lib $(LIB) --out $(BUILD)/$(LIB)/verilog
+verilog: rules
+	$(MIXVTH) views verilog --lib $(LIB) --build $(BUILD)
 
 views: lef verilog
 
@@ -33,22 +46,23 @@ update-views: views
 	cp $(BUILD)/$(LIB)/lef/*.lef lef/$(LIB)/
 	cp $(BUILD)/$(LIB)/verilog/*.v cells/verilog/$(LIB)/
 
-summary:
+summary: rules
 	@$(MIXVTH) summary $(LIBRARIES)
 
 # TESTS AND SIGN-OFF
-test:
+test: env
 	$(PYTHON) -m pytest -q tests
 
 signoff:
 	@for lib in $(LIBRARIES); do signoff run signoff/$$lib.toml || exit 1; done
 
-check:
+# signoff prints its own check times, and its verdict stays the last line.
+check: env
 	@tools/stage "unit tests" $(MAKE) --no-print-directory test
 	@tools/stage "generation and views" $(MAKE) --no-print-directory all
-	@tools/stage "signoff run" $(MAKE) --no-print-directory signoff
 	@echo "signoff/pending:"
 	@cat signoff/pending
+	@$(MAKE) --no-print-directory signoff
 
 clean:
 	rm -rf $(BUILD)

@@ -1,24 +1,10 @@
 Design review findings
 ======================
 
-This note is the project's table of the findings R1 to R10 of the design review of the architecture. A second table holds the later cases of issue 6. Each row gives the fix now in the plan and the test or run that judges it. Where that part is not built yet, the row says so and names it.
-
-State of the build
-------------------
-
-The first slice (issue 2) built these parts, and nothing else.
-
-- The rule table, ``mixvth.rules``.
-- The templates ``templates/row272.toml`` and ``templates/track12.toml``.
-- The mv272 generator, ``mixvth.generate``, with sticks in ``cells/sticks/`` for INV_1, MUX2_TG, EBUFN_2, AND2_MT, TAP and FILL.
-- The device and net recovery, ``mixvth.recover``, which the LEF writer and the unit tests use.
-- The LEF and Verilog views of these six cells.
-- ``signoff run signoff/mv272.toml`` in CI, with the checks drc, abutment, lvs, pex, lef, original, logic, rebuilt and faults on the six cells, and one planted fault.
-
-Liberty and characterisation, the routed blocks, the mv12t and mv272b libraries, the retargeter steps remap, stretch, compact and implants, the spec rows and their testbenches, the other planted faults, ``make ff``, the hold test and the power-switch cells are not built.
-
 Findings R1 to R10
 ------------------
+
+These are the findings of the design review of the architecture. Each row gives the fix now in the plan and the test or run that judges it, or names the part that is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -125,8 +111,8 @@ Issue 6 was filed from reading the plan, and nothing in it was simulated. We res
      - Abutted cells can short, because only implants and gates keep away from the side edge.
      - The edge policy gives diffusion, poly and li1 no margin. Two cells side by side can then break a spacing rule or join unlike nets across the boundary.
      - fixed for mv272, not built yet for mv12t
-     - The mv272 generator keeps every shape that is not meant to join its neighbour at least half its layer's spacing rule from each side edge. Only the rails, the n-well, the nsdm, psdm, hvtp and mid npc bands and the marker run to the edge. The margins are constraints of the generator's x solver (``Numbers.edge_margin`` in ``mixvth/generate.py``), and ``check_edge_margins`` holds every solved cell to them before it is drawn. The mv12t compactor takes the same margins into its boundary constraints when it is built.
-     - ``signoff run signoff/mv272.toml``, check abutment, which judges every pair and flip of our cells, and ``tests/test_generate.py``, which puts a shape at the margin and just past it. Not built yet: the mv12t compactor and the abutment check of ``signoff/mv12t.toml``.
+     - The mv272 generator keeps every shape that is not meant to join its neighbour at least half its layer's spacing rule from each side edge. Only the rails, the n-well, the nsdm, psdm, hvtp and mid npc bands and the marker run to the edge. The margins are constraints of the x solver (``RuleValues.edge_margin`` in ``mixvth/compact.py``), and ``check_edge_margins`` holds every solved cell to them before it is drawn. The mv12t compactor takes the same margins into its boundary constraints when it is built.
+     - ``signoff run signoff/mv272.toml``, check abutment, which judges every pair and flip of our cells, and ``tests/test_generate.py``, which puts a shape 0.135 um from the edge and one 0.005 um nearer. Not built yet: the mv12t compactor and the abutment check of ``signoff/mv12t.toml``.
    * - 3
      - The LEF carries no antenna data.
      - Without ANTENNAGATEAREA and ANTENNADIFFAREA the router's antenna check sees no gate or diffusion area on our pins.
@@ -166,3 +152,18 @@ Antenna figures in the LEF
    * - each output
      - ANTENNADIFFAREA
      - source and drain diffusion area on the pin's net
+
+State of the build
+------------------
+
+The first slice (issue 2) and its repairs (issue 8) built these parts, and nothing else.
+
+- The rule table, ``mixvth.rules``.
+- The templates ``templates/row272.toml`` and ``templates/track12.toml``.
+- The library record ``mixvth.library``, the row frame in ``mixvth.template``, the constraint solver and rule values in ``mixvth.compact`` and the GDS writer in ``mixvth.layout``.
+- The mv272 generator, ``mixvth.generate``, with sticks in ``cells/sticks/`` for INV_1, MUX2_TG, EBUFN_2, AND2_MT, TAP and FILL.
+- The device and net recovery, ``mixvth.recover``, which the LEF writer and the unit tests use.
+- The LEF and Verilog views of these six cells.
+- ``signoff run signoff/mv272.toml`` in CI, with the checks drc, abutment, lvs, pex, lef, original, logic, rebuilt and faults on the six cells, and one planted fault.
+
+Liberty and characterisation, the routed blocks, the mv12t and mv272b libraries, the retargeter steps remap, stretch, compact and implants, the spec rows and their testbenches, the other planted faults, ``make ff``, the hold test and the power-switch cells are not built.

@@ -1,4 +1,4 @@
-import ast
+import json
 import re
 import tomllib
 from pathlib import Path
@@ -6,13 +6,208 @@ from pathlib import Path
 from mixvth.errors import BuildError
 
 KINDS = ("logic", "tap", "fill")
-SUPPLIES = ("VGND", "VNB", "VPB", "VPWR")
-EXPRESSION = re.compile(r"[A-Za-z0-9_!&|^() ]+$")
+KEYS = ("libraries", "kind", "ports", "inputs", "outputs", "function", "three_state", "spacer", "sites", "about")
+POWER = ("VPB", "VPWR")
+GROUND = ("VGND", "VNB")
+SUPPLIES = GROUND + POWER
+RAILS = {"n": "VGND", "p": "VPWR"}
+BODIES = {"n": "VNB", "p": "VPB"}
+NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
+TOKEN = re.compile(r"\s*([A-Za-z_][A-Za-z0-9_]*|[!~&|^()])")
 
 
 def _fail(path, cell, why):
     raise BuildError(f"{path}: {cell}: {why}")
 
+
+def _shown(value):
+    return json.dumps(value, ensure_ascii=False, default=str)
+
+
+# EXPRESSIONS
+
+class _Garbled(Exception):
+    pass
+
+
+class _Expression:
+    """Recursive descent with ! and ~ binding tightest, then &, then ^, then |."""
+
+    def __init__(self, text):
+        self.tokens = []
+        self.position = 0
+        self.names = []
+        text = text.rstrip()
+        position = 0
+        while position < len(text):
+            match = TOKEN.match(text, position)
+            if not match:
+                raise _Garbled
+            self.tokens.append(match.group(1))
+            position = match.end()
+
+    def parse(self):
+        self.either()
+        if self.position != len(self.tokens):
+            raise _Garbled
+        return self.names
+
+    def peek(self):
+        return self.tokens[self.position] if self.position < len(self.tokens) else None
+
+    def take(self):
+        token = self.peek()
+        if token is None:
+            raise _Garbled
+        self.position += 1
+        return token
+
+    def either(self):
+        self.exclusive()
+        while self.peek() == "|":
+            self.take()
+            self.exclusive()
+
+    def exclusive(self):
+        self.both()
+        while self.peek() == "^":
+            self.take()
+            self.both()
+
+    def both(self):
+        self.unary()
+        while self.peek() == "&":
+            self.take()
+            self.unary()
+
+    def unary(self):
+        if self.peek() in ("!", "~"):
+            self.take()
+            self.unary()
+        else:
+            self.primary()
+
+    def primary(self):
+        token = self.take()
+        if token == "(":
+            self.either()
+            if self.take() != ")":
+                raise _Garbled
+        elif NAME.fullmatch(token):
+            self.names.append(token)
+        else:
+            raise _Garbled
+
+
+def _check_expression(path, cell, output, expression, inputs):
+    if not isinstance(expression, str):
+        _fail(path, cell, f"expression of {output} is garbled: {_shown(expression)}")
+    try:
+        names = _Expression(expression).parse()
+    except _Garbled:
+        _fail(path, cell, f"expression of {output} is garbled: {_shown(expression)}")
+    for name in names:
+        if name not in inputs:
+            _fail(path, cell, f"expression of {output} names {name}, which is no input")
+
+
+# ENTRIES
+
+def _pins(path, cell, entry, key):
+    value = entry.get(key, "")
+    if not isinstance(value, str):
+        _fail(path, cell, f"{key} must be a space-separated string, not {_shown(value)}")
+    pins = value.split()
+    for pin in pins:
+        if not NAME.fullmatch(pin):
+            _fail(path, cell, f"{key} names {_shown(pin)}, which is no pin name")
+        if pins.count(pin) > 1:
+            _fail(path, cell, f"{key} names {pin} twice")
+    return pins
+
+
+def _table(path, cell, entry, key):
+    value = entry.get(key, {})
+    if not isinstance(value, dict):
+        _fail(path, cell, f"{key} must be a table, not {_shown(value)}")
+    return value
+
+
+def _entry(path, cell, entry):
+    if not isinstance(entry, dict):
+        _fail(path, cell, "is not a table")
+    for key in entry:
+        if key not in KEYS:
+            _fail(path, cell, f"unknown key {key}")
+
+    kind = entry.get("kind")
+    if kind not in KINDS:
+        shown = f", not {_shown(kind)}" if "kind" in entry else ""
+        _fail(path, cell, f"kind must be one of {', '.join(KINDS)}{shown}")
+    libraries = entry.get("libraries")
+    if not libraries:
+        _fail(path, cell, "libraries is missing")
+    if not isinstance(libraries, list) or not all(isinstance(name, str) for name in libraries):
+        _fail(path, cell, f"libraries must be a list of library names, not {_shown(libraries)}")
+    if not isinstance(entry.get("about", ""), str):
+        _fail(path, cell, f"about must be a string, not {_shown(entry['about'])}")
+
+    # Pins and directions
+    if "ports" not in entry:
+        _fail(path, cell, "ports is missing")
+    ports = _pins(path, cell, entry, "ports")
+    inputs = _pins(path, cell, entry, "inputs")
+    outputs = _pins(path, cell, entry, "outputs")
+    for pin in inputs + outputs:
+        if pin not in ports:
+            _fail(path, cell, f"pin {pin} is not in ports")
+        if pin in SUPPLIES:
+            _fail(path, cell, f"supply {pin} is given a direction")
+    for pin in inputs:
+        if pin in outputs:
+            _fail(path, cell, f"pin {pin} is both input and output")
+    for port in ports:
+        if port not in inputs + outputs and port not in SUPPLIES:
+            _fail(path, cell, f"port {port} has no direction")
+
+    # Function and enables
+    function = _table(path, cell, entry, "function")
+    three_state = _table(path, cell, entry, "three_state")
+    for key, table in (("function", function), ("three_state", three_state)):
+        for output, expression in table.items():
+            if output not in outputs:
+                _fail(path, cell, f"{key} names {output}, which is no output")
+            _check_expression(path, cell, output, expression, inputs)
+    if kind == "logic":
+        for output in outputs:
+            if output not in function:
+                _fail(path, cell, f"function must give every output and misses {output}")
+
+    # Spacer state
+    spacer = _table(path, cell, entry, "spacer")
+    for pin, level in spacer.items():
+        if pin not in ports:
+            _fail(path, cell, f"spacer names {pin}, which is no port")
+        if pin not in inputs:
+            _fail(path, cell, f"spacer names {pin}, which is no input")
+        if type(level) is not int or level not in (0, 1):
+            _fail(path, cell, f"spacer level of {pin} is not 0 or 1 but {_shown(level)}")
+    if kind == "logic":
+        for pin in inputs:
+            if pin not in spacer:
+                _fail(path, cell, f"spacer must give every input and misses {pin}")
+
+    # Width in sites
+    result = dict(entry, ports=ports, inputs=inputs, outputs=outputs, function=function)
+    if "sites" in entry or kind == "fill":
+        sites = entry.get("sites", 1)
+        if isinstance(sites, bool) or not isinstance(sites, int) or sites < 1:
+            _fail(path, cell, f"sites must be a positive whole number, not {_shown(sites)}")
+        result["sites"] = sites
+    return result
+
+
+# TABLE
 
 def load(path):
     path = Path(path)
@@ -22,54 +217,4 @@ def load(path):
         raise BuildError(f"{path}: cell table not found") from None
     except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
         raise BuildError(f"{path}: cell table does not parse: {error}") from None
-
-    table = {}
-    for cell, entry in raw.items():
-        if not isinstance(entry, dict):
-            _fail(path, cell, "is not a table")
-        known = {"libraries", "kind", "ports", "inputs", "outputs", "function", "three_state", "spacer", "sites", "about"}
-        for key in entry:
-            if key not in known:
-                _fail(path, cell, f"unknown key {key}")
-        if entry.get("kind") not in KINDS:
-            _fail(path, cell, f"kind must be one of {', '.join(KINDS)}")
-        if not isinstance(entry.get("libraries"), list) or not entry["libraries"]:
-            _fail(path, cell, "libraries is missing")
-        if not isinstance(entry.get("ports"), str):
-            _fail(path, cell, "ports is missing")
-
-        ports = entry["ports"].split()
-        inputs = entry.get("inputs", "").split()
-        outputs = entry.get("outputs", "").split()
-        for pin in inputs + outputs:
-            if pin not in ports:
-                _fail(path, cell, f"pin {pin} is not in ports")
-        for port in ports:
-            if port not in inputs + outputs and port not in SUPPLIES:
-                _fail(path, cell, f"port {port} has no direction")
-
-        function = entry.get("function", {})
-        if entry["kind"] == "logic":
-            if sorted(function) != sorted(outputs):
-                _fail(path, cell, "function must give every output")
-            spacer = entry.get("spacer", {})
-            if sorted(spacer) != sorted(inputs):
-                _fail(path, cell, "spacer must give every input")
-            for pin, level in spacer.items():
-                if isinstance(level, bool) or level not in (0, 1):
-                    _fail(path, cell, f"spacer level of {pin} is not 0 or 1")
-        for output, expression in list(function.items()) + list(entry.get("three_state", {}).items()):
-            if output not in outputs:
-                _fail(path, cell, f"{output} is not an output")
-            if not isinstance(expression, str) or not EXPRESSION.match(expression):
-                _fail(path, cell, f"expression of {output} is garbled")
-            try:
-                ast.parse(expression.replace("!", "~"), mode="eval")
-            except SyntaxError:
-                _fail(path, cell, f"expression of {output} is garbled")
-            for name in re.findall(r"[A-Za-z_][A-Za-z0-9_]*", expression):
-                if name not in inputs:
-                    _fail(path, cell, f"expression of {output} names {name}, which is no input")
-
-        table[cell] = dict(entry, ports=ports, inputs=inputs, outputs=outputs, function=function)
-    return table
+    return {cell: _entry(path, cell, entry) for cell, entry in raw.items()}

@@ -1,77 +1,92 @@
 import argparse
-import os
+import shutil
 import sys
 from pathlib import Path
 
 from mixvth.errors import BuildError
 
 
-def kit_root():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise BuildError("PDK_ROOT is not set")
-    return Path(root) / os.environ.get("PDK", "sky130A")
+def _clear(folders):
+    for folder in folders:
+        if folder.exists():
+            shutil.rmtree(folder)
+
+
+def _library(args):
+    from mixvth import library, rules
+    from mixvth.compact import RuleValues
+
+    table = rules.load(Path(args.rules))
+    return library.load(args.lib, table, build=Path(args.build)), table, RuleValues(table)
 
 
 # SUBCOMMANDS
 
+def run_kit(args):
+    from mixvth import rules
+
+    for path in rules.kit_files():
+        print(path)
+
+
 def run_rules(args):
     from mixvth import rules
 
-    kit = None if args.tech and args.deck else kit_root()
-    tech = Path(args.tech) if args.tech else kit / "libs.tech/magic/sky130A.tech"
-    deck = Path(args.deck) if args.deck else kit / "libs.tech/klayout/drc/sky130A_mr.drc"
+    kit_tech, kit_deck = (None, None) if args.tech and args.deck else rules.kit_files()
+    tech = Path(args.tech) if args.tech else kit_tech
+    deck = Path(args.deck) if args.deck else kit_deck
     table = rules.build_table(tech, deck)
     table.write(Path(args.out))
     print(f"mixvth rules: {len(table.rules)} rules, {len(table.layers)} layers in {args.out}")
 
 
 def run_generate(args):
-    from mixvth import generate
+    from mixvth import generate, library
 
-    written = generate.generate_library(
-        library=args.lib,
-        rules_path=Path(args.rules),
-        out_dir=Path(args.out),
-        cells=args.cells or None,
-    )
-    print(f"mixvth generate: {len(written)} cells of {args.lib} in {args.out}")
+    # A failed build must leave no earlier layout or view of this library behind.
+    _clear(library.build_folders(args.lib, args.build))
+    lib, _, values = _library(args)
+    out = lib.folder("gds")
+    written = generate.generate_library(lib, values, out, cells=args.cells or None)
+    print(f"mixvth generate: {len(written)} cells of {lib.name} in {out}")
 
 
 def run_views(args):
-    from mixvth import views
+    from mixvth import library, views
 
-    written = views.write_views(
-        kind=args.kind,
-        library=args.lib,
-        gds_dir=Path(args.gds),
-        out_dir=Path(args.out),
-        rules_path=Path(args.rules),
-        cells=args.cells or None,
-    )
-    print(f"mixvth views {args.kind}: {len(written)} files in {args.out}")
+    _clear([folder for folder in library.build_folders(args.lib, args.build) if folder.name == args.kind])
+    lib, table, _ = _library(args)
+    written = views.write_views(args.kind, lib, table, cells=args.cells or None)
+    print(f"mixvth views {args.kind}: {len(written)} files in {lib.folder(args.kind)}")
 
 
 def run_summary(args):
     import klayout.db as db
 
-    from mixvth import rules
+    from mixvth import library, rules
 
     table = rules.load(Path(args.rules))
-    for library in args.libs:
-        print(f"{library}:")
-        for path in sorted(Path(f"build/{library}/gds").glob("*.gds")):
+    boundary_layer = table.layer("prbndry")
+    for name in args.libs:
+        lib = library.load(name, table, build=Path(args.build))
+        print(f"{name}:")
+        for cell in lib.cells:
+            path = lib.folder("gds") / f"{lib.cell_name(cell)}.gds"
+            if not path.exists():
+                raise BuildError(f"{path}: layout not found")
             layout = db.Layout()
             layout.read(str(path))
-            cell = layout.top_cell()
-            boundary = db.Region(cell.begin_shapes_rec(layout.layer(*table.layer("prbndry")))).bbox()
-            width, height = boundary.width() * layout.dbu, boundary.height() * layout.dbu
-            print(f"  {cell.name:24} {width:5.2f} x {height:4.2f} um  {width * height:6.2f} um2")
+            box = db.Region(layout.top_cell().begin_shapes_rec(layout.layer(*boundary_layer))).bbox()
+            width, height = box.width() * layout.dbu, box.height() * layout.dbu
+            print(f"  {lib.cell_name(cell):24} {width:5.2f} x {height:4.2f} um  {width * height:6.2f} um2")
 
 
 def parser():
     top = argparse.ArgumentParser(prog="mixvth")
     steps = top.add_subparsers(dest="step", required=True)
+
+    p = steps.add_parser("kit", help="print the kit's Magic tech file and KLayout deck")
+    p.set_defaults(run=run_kit)
 
     p = steps.add_parser("rules", help="read the kit's Magic tech file and KLayout deck")
     p.add_argument("--tech")
@@ -80,23 +95,24 @@ def parser():
     p.set_defaults(run=run_rules)
 
     p = steps.add_parser("generate", help="draw source cells from their sticks")
-    p.add_argument("--lib", default="mv272")
+    p.add_argument("--lib", required=True)
     p.add_argument("--rules", default="build/rules.json")
-    p.add_argument("--out", default="build/mv272/gds")
+    p.add_argument("--build", default="build")
     p.add_argument("--cells", nargs="+", metavar="CELL")
     p.set_defaults(run=run_generate)
 
     p = steps.add_parser("views", help="write LEF or Verilog views")
     p.add_argument("kind", choices=["lef", "verilog"])
-    p.add_argument("--lib", default="mv272")
-    p.add_argument("--gds", default="build/mv272/gds")
+    p.add_argument("--lib", required=True)
     p.add_argument("--rules", default="build/rules.json")
-    p.add_argument("--out", required=True)
+    p.add_argument("--build", default="build")
     p.add_argument("--cells", nargs="+", metavar="CELL")
     p.set_defaults(run=run_views)
+
     p = steps.add_parser("summary", help="print the size of every built cell")
     p.add_argument("libs", nargs="+")
     p.add_argument("--rules", default="build/rules.json")
+    p.add_argument("--build", default="build")
     p.set_defaults(run=run_summary)
     return top
 

@@ -1,4 +1,5 @@
 import json
+import math
 import os
 import re
 from dataclasses import asdict, dataclass, field
@@ -39,11 +40,6 @@ REQUIRED_LAYERS = DRAWING_LAYERS + (
     "nwell.label", "nwell.pin", "pwell.label", "pwell.pin",
 )
 
-# The one reference number of the project. Both sources must give poly.1a as
-# 0.15 um, so a wrong scale factor in either parser stops the build.
-UNIT_CHECK_RULE = "poly.1a"
-UNIT_CHECK_UM = 0.15
-
 # Kinds whose value is an upper bound; for every other kind the larger value is stricter.
 UPPER_BOUND_KINDS = ("max_width", "max_length")
 
@@ -64,10 +60,11 @@ class Rule:
 
 
 class RuleTable:
-    def __init__(self, rules=None, layers=None, sources=None):
+    def __init__(self, rules=None, layers=None, sources=None, grid=None):
         self.rules: dict[str, Rule] = dict(rules or {})
         self.layers: dict[str, tuple[int, int]] = dict(layers or {})
         self.sources: dict[str, str] = dict(sources or {})
+        self.grid: float | None = grid
 
     def rule(self, name) -> Rule:
         try:
@@ -85,7 +82,10 @@ class RuleTable:
             raise RuleError(f"layer {name} is missing from the rule table") from None
 
     def to_json(self):
+        if not _positive_length(self.grid):
+            raise RuleError(f"rule table has no manufacturing grid (grid is {self.grid!r})")
         data = {
+            "grid": self.grid,
             "layers": {name: list(number) for name, number in self.layers.items()},
             "rules": {name: asdict(rule) for name, rule in self.rules.items()},
             "sources": dict(self.sources),
@@ -94,20 +94,23 @@ class RuleTable:
 
     def write(self, path):
         path = Path(path)
+        text = self.to_json()
         path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text(self.to_json())
+        path.write_text(text, encoding="utf-8")
 
     @classmethod
     def read(cls, path):
         path = Path(path)
         try:
-            text = path.read_text()
+            data = path.read_bytes()
         except FileNotFoundError:
             raise RuleError(f"{path}: rule table not found (run `mixvth rules`)") from None
         except OSError as error:
             raise RuleError(f"{path}: cannot read the rule table ({error.strerror})") from None
+        text = _decode(path, data)
         try:
             data = json.loads(text)
+            grid = data.get("grid")
             layers = {str(name): _layer_number(number) for name, number in data["layers"].items()}
             rules = {str(name): _rule_from_json(entry) for name, entry in data["rules"].items()}
             sources = {str(name): str(where) for name, where in data["sources"].items()}
@@ -115,7 +118,18 @@ class RuleTable:
             raise RuleError(f"{path}: rule table is not valid JSON ({error})") from None
         except (AttributeError, KeyError, TypeError, ValueError) as error:
             raise RuleError(f"{path}: rule table is garbled ({type(error).__name__}: {error})") from None
-        return cls(rules, layers, sources)
+        if "grid" not in data:
+            raise RuleError(f"{path}: rule table has no grid (run `mixvth rules`)")
+        if not _positive_length(grid):
+            raise RuleError(f"{path}: grid {json.dumps(grid)} is not a positive length in um")
+        return cls(rules, layers, sources, float(grid))
+
+
+def _positive_length(value):
+    # bool is an int in Python, and JSON true must not pass as 1 um
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        return False
+    return math.isfinite(value) and value > 0
 
 
 def _layer_number(number):
@@ -200,6 +214,7 @@ class _Entry:
     layers: list[str]
     core: bool = False
     scope: str = ""
+    line: int = 0
 
 
 # MAGIC TECH FILE
@@ -236,6 +251,9 @@ _MAGIC_SURROUND_PRESENCE = {
 }
 
 _MAGIC_NUMBER = re.compile(r"-?\d+(\.\d+)?")
+
+# nanometres per unit of a cifoutput scalefactor
+_MAGIC_UNITS = {"nanometers": Decimal(1), "angstroms": Decimal("0.1"), "centimicrons": Decimal(10)}
 
 
 def _magic_layer_name(name):
@@ -281,11 +299,16 @@ def _magic_sections(lines):
     return sections
 
 
-def _magic_scale(value, where):
+def _magic_number(words, keyword, where):
+    if len(words) < 2:
+        raise RuleError(f"{where}: {keyword} has no value")
     try:
-        return Decimal(value)
+        value = Decimal(words[1])
     except InvalidOperation:
-        raise RuleError(f"{where}: scalefactor {value!r} is not a number") from None
+        value = None
+    if value is None or not value.is_finite() or value <= 0:
+        raise RuleError(f"{where}: {keyword} {words[1]!r} is not a positive number")
+    return value
 
 
 class _MagicTech:
@@ -336,7 +359,7 @@ class _MagicTech:
 
     def _read_cifoutput(self, lines):
         blocks, block = [], None
-        scale = None
+        scale = gridlimit = None
         found = False
         for number, line in lines:
             words = line.split()
@@ -348,7 +371,9 @@ class _MagicTech:
             if not found:
                 continue
             if words[0] == "scalefactor":
-                scale = self._cif_scale(words[1:], number)
+                scale = self._cif_scale(words, number)
+            elif words[0] == "gridlimit":
+                gridlimit = (_magic_number(words, "gridlimit", f"{self.name} line {number}"), number)
             elif words[0] in ("layer", "templayer"):
                 if len(words) < 2:
                     raise RuleError(f"{self.name} line {number}: {words[0]} without a name")
@@ -364,7 +389,15 @@ class _MagicTech:
             raise RuleError(f"{self.path}: cifoutput has no style gdsii")
         if scale is None:
             raise RuleError(f"{self.path}: cifoutput style gdsii has no scalefactor")
-        self.cif_nanometers = scale
+        if gridlimit is None:
+            raise RuleError(f"{self.path}: cifoutput style gdsii has no gridlimit, so the grid is unknown")
+        factor, unit = scale
+        self.cif_nanometers = factor * _MAGIC_UNITS[unit]
+
+        # gridlimit counts the scalefactor's unit, without its factor
+        value, number = gridlimit
+        self.grid = float(value * _MAGIC_UNITS[unit] / 1000)
+        self.grid_source = f"{self.name} line {number} (gridlimit {value} {unit})"
 
         # GDS layer numbers
         self.layers = {}
@@ -406,12 +439,11 @@ class _MagicTech:
 
     def _cif_scale(self, words, number):
         where = f"{self.name} line {number}"
-        scale = _magic_scale(words[0], where)
-        unit = words[-1] if len(words) > 1 and not words[-1].isdigit() else "centimicrons"
-        factors = {"nanometers": Decimal(1), "angstroms": Decimal("0.1"), "centimicrons": Decimal(10)}
-        if unit not in factors:
+        scale = _magic_number(words, "scalefactor", where)
+        unit = words[-1] if len(words) > 2 and not words[-1].isdigit() else "centimicrons"
+        if unit not in _MAGIC_UNITS:
             raise RuleError(f"{where}: unknown scalefactor unit {unit}")
-        return scale * factors[unit]
+        return scale, unit
 
     # drc section
 
@@ -427,8 +459,7 @@ class _MagicTech:
                     raise RuleError(f"{self.name} line {number}: more than one drc style")
                 continue
             if words[0] == "scalefactor":
-                value = words[1] if len(words) > 1 else ""
-                self.drc_scale = _magic_scale(value, f"{self.name} line {number}")
+                self.drc_scale = _magic_number(words, "scalefactor", f"{self.name} line {number}")
                 continue
             try:
                 self._read_rule(number, line)
@@ -516,10 +547,10 @@ class _MagicTech:
                     raise _Unparsed("edge rule without excluded device types")
                 second = match.group(1)
             layers = [",".join(self.expand(first)), ",".join(self.expand(second))]
-            self.entries.append(_Entry("magic", key, "gate_spacing", value, layers))
+            self.entries.append(_Entry("magic", key, "gate_spacing", value, layers, line=number))
             return
 
-        self.entries.append(_Entry("magic", key, kind, value, [], scope=self._scope(lists)))
+        self.entries.append(_Entry("magic", key, kind, value, [], scope=self._scope(lists), line=number))
 
 
 def _magic_rule_name(line):
@@ -531,6 +562,10 @@ def _magic_rule_name(line):
 
 class _Unparsed(Exception):
     pass
+
+
+class _Wrong(_Unparsed):
+    """The statement is wrong, not merely beyond this parser, so it stops the build on any layer."""
 
 
 def _show(number):
@@ -692,12 +727,15 @@ class _Parser:
 
 def _klayout_statements(text):
     """Statements of the deck with their first line, comments removed."""
+    # Join lines only after a trailing operator or comma. Counting open
+    # brackets or quotes instead would let one garbled statement swallow the
+    # next, and the error would then name the wrong rule.
     statements = []
-    pending, start, depth, quote = "", 0, 0, None
+    pending, start = "", 0
     for number, raw in enumerate(text.splitlines(), 1):
         if not pending:
             start = number
-        line = ""
+        line, quote = "", None
         for character in raw:
             if quote:
                 if character == quote:
@@ -706,22 +744,40 @@ def _klayout_statements(text):
                 quote = character
             elif character == "#":
                 break
-            elif character in "([{":
-                depth += 1
-            elif character in ")]}":
-                depth -= 1
             line += character
         pending += line + "\n"
-        if quote or depth > 0 or line.rstrip().endswith((",", "\\", "+", ".")):
+        if not quote and line.rstrip().endswith(_KLAYOUT_CONTINUATION):
             continue
         if pending.strip():
             statements.append((start, pending.strip()))
-        pending, depth = "", 0
-
-    # An unclosed bracket runs to the end of the file; keep it so that it is reported.
+        pending = ""
     if pending.strip():
         statements.append((start, pending.strip()))
     return statements
+
+
+_KLAYOUT_CONTINUATION = (",", "\\", "+", "-", "*", "&", ".", "(", "[", "{", "=")
+
+# A rule statement names output, or ends in a call with a rule name and a
+# description, such as a misspelt output("poly.2", "poly.2 : ...").
+_KLAYOUT_OUTPUT = re.compile(r"\boutput\b")
+_KLAYOUT_RULE_CALL = re.compile(r"""\.\s*\w+\s*\(\s*(["'])[^"']*\1\s*,\s*(["'])[^"']*\2\s*\)\s*$""")
+
+_KLAYOUT_ONGRID = re.compile(r"\bongrid\s*\(([^()]*)\)")
+
+
+def _klayout_rule_name(statement):
+    """Rule name of a rule statement, read loosely so that a garbled one is still named."""
+    output = _KLAYOUT_OUTPUT.search(statement)
+    call = _KLAYOUT_RULE_CALL.search(statement)
+    if output:
+        tail = statement[output.end():]
+    elif call:
+        tail = call.group().partition("(")[2]
+    else:
+        return None
+    name = re.search(r"[A-Za-z0-9_][\w/+.]*", tail)
+    return normalise_name(name.group().rstrip(".")) if name else None
 
 
 _ASSIGNMENT = re.compile(r"([A-Za-z_]\w*)\s*=(?!=)\s*(.+)", re.S)
@@ -736,20 +792,46 @@ class _KlayoutDeck:
         self.layer_names = {}
         self.entries = []
         self._parsed = {}
-        outputs = []
+        outputs, grids = [], []
         for number, statement in _klayout_statements(text):
             match = _ASSIGNMENT.fullmatch(statement)
             if match:
                 self.assignments.setdefault(match.group(1), []).append((number, match.group(2)))
                 statement = match.group(2)
-            if ".output(" in statement:
+            if _KLAYOUT_OUTPUT.search(statement) or _KLAYOUT_RULE_CALL.search(statement):
                 outputs.append((number, statement))
+            grids += [(number, found) for found in _KLAYOUT_ONGRID.findall(statement)]
         self._read_layers()
+        self._read_grid(grids)
         for number, statement in outputs:
             try:
                 self._read_rule(number, statement)
             except _Unparsed as error:
-                self._reject(number, statement, str(error))
+                self._reject(number, statement, error)
+
+    # manufacturing grid
+
+    def _read_grid(self, calls):
+        if not calls:
+            raise RuleError(f"{self.name}: no ongrid() call, so the grid is unknown")
+        values = []
+        for number, text in calls:
+            where = f"{self.name} line {number}"
+            for argument in text.split(","):
+                try:
+                    value = self._literal(_Parser(argument).parse(), number)
+                except (_Syntax, _Unparsed):
+                    value = None
+                if value is None or not value > 0:
+                    raise RuleError(f"{where}: ongrid({text}) is not a positive number")
+                values.append((value, f"{where} (ongrid {argument.strip()})"))
+        for value, where in values[1:]:
+            if not math.isclose(value, values[0][0], rel_tol=1e-9):
+                raise RuleError(
+                    f"ongrid() calls disagree: {values[0][1]} gives {values[0][0]:g} um, "
+                    f"{where} gives {value:g} um"
+                )
+        self.grid, self.grid_source = values[0]
 
     # assignments
 
@@ -813,7 +895,11 @@ class _KlayoutDeck:
             node = _Parser(statement).parse()
         except _Syntax as error:
             raise _Unparsed(str(error)) from None
-        if node[0] != "call" or node[2] != "output" or not node[3] or node[3][0][0] != "string":
+        if node[0] != "call" or node[1] is None:
+            raise _Unparsed("statement does not end in output")
+        if node[2] != "output":
+            raise _Unparsed(f"statement ends in {node[2]} instead of output")
+        if not node[3] or node[3][0][0] != "string":
             raise _Unparsed("output without a rule name")
         key = normalise_name(node[3][0][1])
         self._check(node[1], number, set())
@@ -823,17 +909,20 @@ class _KlayoutDeck:
         kind, value, layers, core = found
         if core:
             layers = layers + ["areaid.ce"]
-        self.entries.append(_Entry("klayout", key, kind, value, layers, core=core))
+        self.entries.append(_Entry("klayout", key, kind, value, layers, core=core, line=number))
 
-    def _reject(self, number, statement, reason):
-        names = re.findall(r"""["']([^"']+)["']""", statement.split(".output(")[1])
-        key = normalise_name(names[0]) if names else None
+    def _reject(self, number, statement, error):
+        key = _klayout_rule_name(statement)
+        if isinstance(error, _Wrong):
+            rule = f"rule {key}" if key else "a rule"
+            raise RuleError(f"{self.name} line {number}: {rule}: {error}")
+
         layers = set(_family_layers(key, DRAWING_LAYERS)) if key else set()
         layers |= self._text_layers(statement, number, set()) & set(DRAWING_LAYERS)
         if layers:
             rule = f"rule {key}" if key else "a rule"
             raise RuleError(
-                f"{self.name} line {number}: cannot parse {rule} on {', '.join(sorted(layers))} ({reason})"
+                f"{self.name} line {number}: cannot parse {rule} on {', '.join(sorted(layers))} ({error})"
             )
 
     def _text_layers(self, text, line, seen):
@@ -924,8 +1013,10 @@ class _KlayoutDeck:
 
     def _measure_call(self, node, line):
         receiver, method, arguments = node[1], node[2], node[3]
-        if receiver is None or method not in _KLAYOUT_MEASURES or not arguments:
+        if receiver is None or method not in _KLAYOUT_MEASURES:
             return None
+        if not arguments:
+            raise _Wrong(f"{method}() has no distance")
         layers = self._layers(receiver, line)
         core = self._core(receiver, line)
 
@@ -939,7 +1030,7 @@ class _KlayoutDeck:
 
         if method in ("separation", "enclosing", "enclosed", "overlap"):
             if len(arguments) < 2:
-                raise _Unparsed(f"{method} without a distance")
+                raise _Wrong(f"{method}() has a layer but no distance")
             other = arguments[0]
             value = self._need_literal(arguments[1], line, method)
             other_layers = self._layers(other, line)
@@ -1043,6 +1134,7 @@ def _select(usable):
     """One value per rule and source: the strictest of its lines."""
     kind = usable[0].kind
     best = _stricter(kind, [entry.value for entry in usable])
+    line = next(entry.line for entry in usable if entry.value == best)
     if kind == "gate_spacing":
         sides = [[], []]
         for entry in usable:
@@ -1054,7 +1146,7 @@ def _select(usable):
         for entry in usable:
             layers = _union(layers, entry.layers)
     core = all(entry.core for entry in usable)
-    return _Entry(usable[0].source, usable[0].key, kind, best, layers, core=core)
+    return _Entry(usable[0].source, usable[0].key, kind, best, layers, core=core, line=line)
 
 
 def _by_source(entries):
@@ -1103,8 +1195,8 @@ def _fold_variants(klayout, magic):
             klayout[base] = entry
 
 
-def _merge(magic, klayout, known_layers):
-    rules = {}
+def _merge(magic, klayout, known_layers, files):
+    rules, disagreements = {}, []
     for key in sorted(set(magic) | set(klayout)):
         found = [entry for entry in (magic.get(key), klayout.get(key)) if entry is not None]
         if len(found) == 2 and (found[0].kind != found[1].kind or found[0].core != found[1].core):
@@ -1113,8 +1205,31 @@ def _merge(magic, klayout, known_layers):
             for entry in found:
                 rules[f"{key}@{entry.source}"] = _rule(f"{key}@{entry.source}", [entry], known_layers)
             continue
-        rules[key] = _rule(key, found, known_layers)
+        rule = _rule(key, found, known_layers)
+        if len(found) == 2:
+            disagreements += _disagreement(rule, found, known_layers, files)
+        rules[key] = rule
+
+    # A wrong scale factor breaks every shared rule, so list them all.
+    if disagreements:
+        raise RuleError("\n".join(disagreements))
     return rules
+
+
+def _disagreement(rule, entries, known_layers, files):
+    """On the layers we draw, both sources must give the same value; elsewhere the stricter one is kept."""
+    magic, klayout = entries
+    if math.isclose(magic.value, klayout.value, rel_tol=1e-9, abs_tol=1e-12):
+        return []
+    layers = set(rule.layers) | set(_family_layers(rule.name, known_layers))
+    drawn = [name for name in DRAWING_LAYERS if name in layers]
+    if not drawn:
+        return []
+    return [
+        f"rule {rule.name} on {', '.join(drawn)} disagrees: "
+        f"{files['magic']} line {magic.line} gives {magic.value:g} {rule.unit}, "
+        f"{files['klayout']} line {klayout.line} gives {klayout.value:g} {rule.unit}"
+    ]
 
 
 def _rule(name, entries, known_layers):
@@ -1173,13 +1288,34 @@ def _kit_path(path):
     return str(path)
 
 
+def kit_files():
+    """Magic tech file and KLayout deck of the kit under $PDK_ROOT."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise RuleError("PDK_ROOT is not set, so the kit's Magic tech file and KLayout deck cannot be found")
+    pdk = os.environ.get("PDK") or "sky130A"
+    tech = Path(root) / pdk / "libs.tech"
+    return tech / "magic" / f"{pdk}.tech", tech / "klayout" / "drc" / f"{pdk}_mr.drc"
+
+
 def _read_text(path, what):
     try:
-        return path.read_text()
+        data = path.read_bytes()
     except FileNotFoundError:
         raise RuleError(f"{what} not found: {path}") from None
     except OSError as error:
         raise RuleError(f"cannot read {what} {path}: {error.strerror}") from None
+    return _decode(path, data)
+
+
+def _decode(path, data):
+    try:
+        return data.decode("utf-8")
+    except UnicodeDecodeError as error:
+        line = data.count(b"\n", 0, error.start) + 1
+        raise RuleError(
+            f"{path} line {line}: byte 0x{data[error.start]:02x} at offset {error.start} is not UTF-8"
+        ) from None
 
 
 def build_table(magic_tech: Path, klayout_deck: Path, required=REQUIRED_RULES) -> RuleTable:
@@ -1197,22 +1333,18 @@ def build_table(magic_tech: Path, klayout_deck: Path, required=REQUIRED_RULES) -
             f"layers missing from {magic_tech} and {klayout_deck}: {', '.join(missing)}"
         )
 
+    # manufacturing grid
+    if not math.isclose(magic.grid, deck.grid, rel_tol=1e-9):
+        raise RuleError(
+            f"manufacturing grid disagrees: {magic.grid_source} gives {magic.grid:g} um, "
+            f"{deck.grid_source} gives {deck.grid:g} um"
+        )
+
     # rules
     magic_rules = _by_source(magic.entries)
     deck_rules = _by_source(deck.entries)
     _fold_variants(deck_rules, magic_rules)
-    rules = _merge(magic_rules, deck_rules, layers)
-
-    # unit check
-    for path, found in ((magic_tech, magic_rules), (klayout_deck, deck_rules)):
-        entry = found.get(UNIT_CHECK_RULE)
-        if entry is None:
-            raise RuleError(f"rule {UNIT_CHECK_RULE} is missing from {path}; the unit check needs it")
-        if abs(entry.value - UNIT_CHECK_UM) > 1e-9:
-            raise RuleError(
-                f"unit check failed: {UNIT_CHECK_RULE} reads as {entry.value:g} um from {path}, "
-                f"expected {UNIT_CHECK_UM} um; check the scale factors"
-            )
+    rules = _merge(magic_rules, deck_rules, layers, {"magic": magic.name, "klayout": deck.name})
 
     missing = [name for name in required if name not in rules]
     if missing:
@@ -1221,4 +1353,4 @@ def build_table(magic_tech: Path, klayout_deck: Path, required=REQUIRED_RULES) -
         )
 
     sources = {"magic": _kit_path(magic_tech), "klayout": _kit_path(klayout_deck)}
-    return RuleTable(rules, layers, sources)
+    return RuleTable(rules, layers, sources, magic.grid)

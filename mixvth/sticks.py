@@ -1,3 +1,4 @@
+import math
 import re
 import tomllib
 from dataclasses import dataclass, field
@@ -8,7 +9,6 @@ from mixvth.errors import BuildError
 LEVELS = ("gnd", "via_n", "n0", "n1", "low", "mid", "between", "high", "p0", "p1", "p2", "via_p", "pwr")
 TRACK = re.compile(r"t(\d+)$")
 NET = re.compile(r"[A-Za-z][A-Za-z0-9_]*$")
-RAILS = {"n": "VGND", "p": "VPWR"}
 
 
 @dataclass
@@ -100,9 +100,12 @@ def _row(path, row, text):
             if not NET.match(gate) or not width:
                 _fail(path, f"{row} slot {slot}", f"gate {token!r} is not NET:W")
             try:
-                devices.append(Device(row, slot, gate, float(width)))
+                value = float(width)
             except ValueError:
                 _fail(path, f"{row} slot {slot}", f"width of {token!r} is not a number")
+            if not math.isfinite(value) or value <= 0:
+                _fail(path, f"{row} slot {slot}", f"width of {token!r} is not a positive length")
+            devices.append(Device(row, slot, gate, value))
         else:
             contacted = not token.startswith("~")
             net = token.lstrip("~")

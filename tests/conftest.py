@@ -1,22 +1,16 @@
-import os
-from pathlib import Path
-
 import pytest
 
 from mixvth import rules
-
-
-def kit_rule_files():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        pytest.fail("PDK_ROOT is not set, so the kit cannot be read")
-    kit = Path(root) / os.environ.get("PDK", "sky130A") / "libs.tech"
-    return kit / "magic/sky130A.tech", kit / "klayout/drc/sky130A_mr.drc"
+from mixvth.compact import RuleValues
+from mixvth.errors import BuildError
 
 
 @pytest.fixture(scope="session")
 def kit_table():
-    return rules.build_table(*kit_rule_files())
+    try:
+        return rules.build_table(*rules.kit_files())
+    except BuildError as error:
+        pytest.fail(f"the kit's rules cannot be read: {error}")
 
 
 @pytest.fixture(scope="session")
@@ -24,3 +18,8 @@ def kit_rules_path(kit_table, tmp_path_factory):
     path = tmp_path_factory.mktemp("rules") / "rules.json"
     kit_table.write(path)
     return path
+
+
+@pytest.fixture(scope="session")
+def kit_values(kit_table):
+    return RuleValues(kit_table)

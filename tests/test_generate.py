@@ -1,139 +1,186 @@
+import copy
 from pathlib import Path
 
 import klayout.db as db
 import pytest
 
-from mixvth import cells as cell_table
-from mixvth import generate, recover, rules, template
+from mixvth import generate, library, layout
+from mixvth.compact import RuleValues, Shape, check_edge_margins, check_rails
 from mixvth.errors import BuildError
+from mixvth.sticks import load as load_stick
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "generate"
 
 
 @pytest.fixture(scope="module")
-def table(kit_table):
-    return kit_table
+def mv272(kit_table):
+    return library.load("mv272", kit_table)
 
 
 @pytest.fixture(scope="module")
-def numbers(table):
-    return generate.Numbers(table, template.load(ROOT / "templates" / "row272.toml", table))
+def drawn(mv272, kit_values):
+    return {cell: generate.generate_cell(mv272, cell, kit_values) for cell in mv272.cells}
 
 
-@pytest.fixture(scope="module")
-def library(table, numbers):
-    entries = cell_table.load(ROOT / "cells" / "cells.toml")
-    return {
-        cell: generate.generate_cell("mv272", cell, entry, table, numbers)
-        for cell, entry in entries.items()
-        if "mv272" in entry["libraries"]
-    }
+def boxes_um(writer, table, layer):
+    region = db.Region(writer.cell.begin_shapes_rec(writer.layout.layer(*table.layer(layer))))
+    return sorted((box.left / 1000, box.bottom / 1000, box.right / 1000, box.top / 1000) for box in (polygon.bbox() for polygon in region.each()))
 
 
-def boundary(writer, table):
-    return db.Region(writer.cell.begin_shapes_rec(writer.layout.layer(*table.layer("prbndry")))).bbox()
-
-
-def draw_case(name, numbers, nets):
-    stick = generate.stick_file.load(CASES / f"{name}.toml")
-    drawing = generate.draw_stick(name, stick, numbers, nets)
-    position, width = generate.solve(drawing, stick.path)
+def draw_case(name, frame, values, nets=("A", "B", "Y")):
+    stick = load_stick(CASES / f"{name}.toml")
+    drawing = generate.draw_stick(name, stick, frame, values, list(nets))
+    position, width = generate.place(drawing)
     return drawing, position, width
 
 
-# CELLS
-
-def test_every_cell_matches_its_schematic(library, table):
-    for cell, writer in library.items():
-        recover.check_against_schematic(writer.layout, writer.cell.name, ROOT / "cells" / "src" / f"{cell}.cdl", table)
-
-
-def test_widths_are_whole_sites_and_inverter_is_three(library, table, numbers):
-    for writer in library.values():
-        box = boundary(writer, table)
-        assert box.width() % numbers.site == 0
-        assert box.height() == numbers.height
-    assert boundary(library["INV_1"], table).width() == 3 * numbers.site
+def refuses(path, frame, values, message, nets=("A", "B", "Y")):
+    stick = load_stick(path)
+    with pytest.raises(BuildError) as error:
+        drawing = generate.draw_stick(path.stem, stick, frame, values, list(nets))
+        generate.place(drawing)
+    assert str(error.value).startswith(str(path)), str(error.value)
+    assert message in str(error.value)
 
 
-def test_pin_labels_sit_on_grid_crossings(library, table, numbers):
-    for writer in library.values():
-        labels = writer.cell.shapes(writer.layout.layer(*table.layer("li1.label")))
-        for shape in labels.each():
-            x, y = shape.text.x, shape.text.y
-            assert (x - numbers.grid_x0) % numbers.grid_dx == 0, (writer.cell.name, shape.text_string)
-            assert (y - numbers.grid_y0) % numbers.grid_dy == 0, (writer.cell.name, shape.text_string)
+def variant(name, old, new, tmp_path):
+    """Copy of a case stick with one edit, which must apply exactly once."""
+    text = (CASES / f"{name}.toml").read_text()
+    assert text.count(old) == 1, f"{old!r} must occur once in {name}.toml"
+    path = tmp_path / f"{name}.toml"
+    path.write_text(text.replace(old, new))
+    return path
+
+
+# CELL SIZES AND PINS
+# Hand values: sites of 0.46 um, rows of 2.72 um, li1 tracks at x 0.23 + 0.46 k and y 0.17 + 0.34 j.
+
+def test_cell_boundaries(drawn, kit_table):
+    widths = {cell: boxes_um(writer, kit_table, "prbndry") for cell, writer in drawn.items()}
+    assert widths == {
+        "INV_1": [(0.0, 0.0, 1.38, 2.72)],
+        "AND2_MT": [(0.0, 0.0, 2.76, 2.72)],
+        "MUX2_TG": [(0.0, 0.0, 5.06, 2.72)],
+        "EBUFN_2": [(0.0, 0.0, 7.36, 2.72)],
+        "TAP": [(0.0, 0.0, 0.46, 2.72)],
+        "FILL": [(0.0, 0.0, 0.46, 2.72)],
+    }
+
+
+def test_pin_labels(drawn, kit_table):
+    found = {}
+    for cell, writer in drawn.items():
+        shapes = writer.cell.shapes(writer.layout.layer(*kit_table.layer("li1.label")))
+        found[cell] = sorted((shape.text_string, shape.text.x / 1000, shape.text.y / 1000) for shape in shapes.each())
+    assert found["INV_1"] == [("A", 0.69, 1.19), ("Y", 1.15, 1.19)]
+    assert found["AND2_MT"] == [("A", 0.69, 0.85), ("B", 1.15, 1.19), ("X", 2.53, 1.19)]
+    assert found["MUX2_TG"] == [("A0", 1.15, 0.85), ("A1", 3.91, 1.19), ("S", 4.37, 1.19), ("X", 0.23, 1.19)]
+    assert found["EBUFN_2"] == [("A", 2.07, 0.85), ("TE_B", 4.37, 1.87), ("Z", 6.21, 0.51)]
 
 
 # EDGE MARGINS
+# Half of difftap.3 (0.27 um) is 0.135 um from each side edge.
 
-def test_edge_margin_at_the_limit_passes_and_just_past_fails(numbers):
-    drawing = generate.Drawing("margin", numbers)
-    margin = numbers.diff_space // 2
-    drawing.anchored("diff", "A", 0, -100, 100, 0, 500, kind="ndiff")
-    width = 4 * numbers.site
-
-    generate.check_edge_margins(drawing, {"s0": margin + 100}, width)
-    with pytest.raises(BuildError, match="side edge"):
-        generate.check_edge_margins(drawing, {"s0": margin + 100 - 5}, width)
-    generate.check_edge_margins(drawing, {"s0": width - margin - 100}, width)
-    with pytest.raises(BuildError, match="side edge"):
-        generate.check_edge_margins(drawing, {"s0": width - margin - 100 + 5}, width)
+def test_edge_margin_at_the_limit_passes_and_just_past_fails(kit_values):
+    shape = Shape("diff", "A", 0, 500, "s0", -100, "s0", 100, kind="ndiff")
+    width = 1840
+    check_edge_margins([shape], kit_values, {"s0": 235}, width, "margin")
+    with pytest.raises(BuildError, match="within 0.135 um of a side edge"):
+        check_edge_margins([shape], kit_values, {"s0": 230}, width, "margin")
+    check_edge_margins([shape], kit_values, {"s0": 1605}, width, "margin")
+    with pytest.raises(BuildError, match="within 0.135 um of a side edge"):
+        check_edge_margins([shape], kit_values, {"s0": 1610}, width, "margin")
 
 
-def test_solved_cells_keep_the_margins(numbers):
-    drawing, position, width = draw_case("step_narrow_left", numbers, ["A", "B", "Y"])
-    generate.check_edge_margins(drawing, position, width)
+# RAILS
+# The li1 rail is li.1 (0.17 um) wide on y 0, so li1 of another net starts li.3 (0.17 um) above 0.085 um.
+
+def test_shape_at_the_rail_limit_passes_and_just_past_fails(mv272, kit_values):
+    check_rails([Shape("li1", "Y", 255, 600, "s0", -85, "s0", 85)], kit_values, mv272.frame, "rail")
+    with pytest.raises(BuildError, match="li1 of Y at s0 is 0.165 um from the VGND rail, under li.3"):
+        check_rails([Shape("li1", "Y", 250, 600, "s0", -85, "s0", 85)], kit_values, mv272.frame, "rail")
+    with pytest.raises(BuildError, match="from the VPWR rail"):
+        check_rails([Shape("li1", "Y", 2000, 2470, "s0", -85, "s0", 85)], kit_values, mv272.frame, "rail")
+
+
+def test_stick_wire_on_the_rail_is_refused(mv272, kit_values, tmp_path):
+    path = variant("step_narrow_left", 'Y = ["0:n0 0:p2", "4:n1 4:p2"]', 'Y = ["0:n0 0:p2", "4:n1 4:p2", "2:gnd 4:gnd"]', tmp_path)
+    refuses(path, mv272.frame, kit_values, "li1 of Y at s2 is")
 
 
 # STEPS
+# poly.7 (0.25 um) plus half a gate (0.075 um) from the wide gate, poly.4 (0.075 um)
+# plus half a gate from the narrow one.
 
 @pytest.mark.parametrize("name", ["step_narrow_left", "step_narrow_right"])
-def test_step_keeps_poly7_from_the_wider_gate(name, numbers):
-    drawing, position, width = draw_case(name, numbers, ["A", "B", "Y"])
-    assert len(drawing.steps) == 1
-    column, narrow, wide = drawing.steps[0]
-    stick = generate.stick_file.load(CASES / f"{name}.toml")
-    assert stick.device("n", wide).width > stick.device("n", narrow).width
+def test_step_keeps_poly7_from_the_wider_gate(name, mv272, kit_values):
+    drawing, position, _ = draw_case(name, mv272.frame, kit_values)
+    (column, narrow, wide), = drawing.steps
     far = abs(position[generate.variable(wide)] - position[generate.variable(column)])
     near = abs(position[generate.variable(narrow)] - position[generate.variable(column)])
-    assert far >= numbers.poly_width // 2 + numbers.overhang
-    assert near >= numbers.poly_width // 2 + numbers.poly_diff
+    assert far >= 325
+    assert near >= 150
 
 
-def test_step_across_diffusion_without_contact_fails(numbers):
-    stick = generate.stick_file.load(CASES / "step_uncontacted.toml")
-    with pytest.raises(BuildError, match="unequal W across a diffusion with no contact"):
-        generate.draw_stick("step", stick, numbers, ["A", "B", "Y"])
+def test_step_across_diffusion_without_contact_fails(mv272, kit_values):
+    refuses(CASES / "step_uncontacted.toml", mv272.frame, kit_values, "unequal W across a diffusion with no contact")
 
 
-# BAD INPUT
+# BAD STICKS
 
-def test_garbled_stick_names_file_and_leaves_no_gds(tmp_path, monkeypatch, kit_rules_path):
-    sticks = tmp_path / "cells" / "sticks"
-    sticks.mkdir(parents=True)
-    for path in (ROOT / "cells" / "sticks").glob("*.toml"):
-        (sticks / path.name).write_text(path.read_text())
-    (sticks / "MUX2_TG.toml").write_text((sticks / "MUX2_TG.toml").read_text().replace('"11" = "mid"', '"11" = "middle"'))
-    for folder in ("cells/src", "templates"):
-        (tmp_path / folder).mkdir(parents=True, exist_ok=True)
-        for path in (ROOT / folder).iterdir():
-            (tmp_path / folder / path.name).write_text(path.read_text())
-    (tmp_path / "cells" / "cells.toml").write_text((ROOT / "cells" / "cells.toml").read_text())
-    monkeypatch.setattr(generate, "ROOT", tmp_path)
-
-    out = tmp_path / "gds"
-    with pytest.raises(BuildError, match=r"MUX2_TG\.toml: contact 11: unknown level 'middle'"):
-        generate.generate_library("mv272", kit_rules_path, out)
-    assert not out.exists() or not list(out.iterdir())
+@pytest.mark.parametrize("old, new, message", [
+    ('A = "1:t2"', 'A = "1:t9"', "pin A: track t9 is outside the 8 tracks of"),
+    ("A:0.42 VGND", "A:0.423 VGND", "n slot 1: W 0.423 is off the 5 nm grid"),
+    ("A:0.42 VGND", "A:0.415 VGND", "n slot 1: W 0.415 is under width_min 0.42"),
+    ("B:0.65 Y", "B:0.655 Y", "n slot 3: W 0.655 is over the row's 0.65"),
+    ("VPWR B:0.42", "VPWR B:1.005", "p slot 3: W 1.005 is over the row's 1"),
+    ('Y = ["0:n0 0:p2", "4:n1 4:p2"]', 'Y = ["0:n1 0:p2", "4:n1 4:p2"]', "li1 Y: point 0:n1 is on no contact row of the n diffusion at slot 0, which draws n0"),
+], ids=["track-outside-row", "w-off-grid", "w-under-min", "w-over-n-row", "w-over-p-row", "wire-on-missing-row"])
+def test_bad_stick_is_named(mv272, kit_values, tmp_path, old, new, message):
+    path = variant("step_narrow_left", old, new, tmp_path)
+    refuses(path, mv272.frame, kit_values, message)
 
 
-def test_unknown_cell_names_the_table(tmp_path, kit_rules_path):
-    with pytest.raises(BuildError, match="cells/cells.toml: no cell NAND9"):
-        generate.generate_library("mv272", kit_rules_path, tmp_path, cells=["NAND9"])
+def test_wire_through_a_drawn_row_is_accepted(mv272, kit_values, tmp_path):
+    # A point on a missing row is fine where the polyline runs on to a drawn row.
+    path = variant("step_narrow_left", '"0:n0 0:p2"', '"0:n0 0:n1 0:p2"', tmp_path)
+    stick = load_stick(path)
+    generate.draw_stick("wire", stick, mv272.frame, kit_values, ["A", "B", "Y"])
 
 
-def test_missing_rule_table_names_the_file(tmp_path):
-    with pytest.raises(BuildError, match="rules.json"):
-        generate.generate_library("mv272", tmp_path / "rules.json", tmp_path / "gds")
+def test_diffusion_without_device_is_named(mv272, kit_values, tmp_path):
+    path = tmp_path / "lonely.toml"
+    path.write_text('n = "A . VGND"\np = "A . VPWR"\n\n[pin]\nA = "0:t3"\n')
+    refuses(path, mv272.frame, kit_values, "n slot 0: diffusion A has no device beside it", nets=("A",))
+
+
+# TAP
+# A tie is 0.19 um wide (0.46 um site less difftap.3). With the kit's area rules of
+# 0.07011 um2, licon.7 sets its height to 0.41 um; an area rule of 0.0799 um2 needs
+# 0.4205 um, which rounds up to 0.43 um so that the tie stays centred on the grid.
+
+def tap_ties(table, frame):
+    writer = layout.Writer(table, "TAP")
+    layout.draw_tap(writer, frame, RuleValues(table))
+    return boxes_um(writer, table, "tap")
+
+
+def with_areas(table, psd, nsd):
+    changed = copy.deepcopy(table)
+    changed.rules["psd.10b"].value = psd
+    changed.rules["nsd.10b"].value = nsd
+    return changed
+
+
+@pytest.mark.parametrize("psd, nsd, height", [
+    (0.07011, 0.07011, 0.41),
+    (0.0799, 0.07011, 0.43),
+    (0.07011, 0.0799, 0.43),
+], ids=["kit", "psd-larger", "nsd-larger"])
+def test_tap_ties_meet_both_area_rules(kit_table, mv272, psd, nsd, height):
+    ties = tap_ties(with_areas(kit_table, psd, nsd), mv272.frame)
+    assert len(ties) == 2
+    for left, bottom, right, top in ties:
+        assert (round(right - left, 3), round(top - bottom, 3)) == (0.19, height)
+        assert (right - left) * (top - bottom) >= max(psd, nsd)

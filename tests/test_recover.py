@@ -3,8 +3,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from mixvth import cells as cell_table
-from mixvth import generate, recover, rules, template
+from mixvth import generate, library, recover
 from mixvth.errors import BuildError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -17,10 +16,8 @@ def table(kit_table):
 
 
 @pytest.fixture()
-def inverter(table):
-    numbers = generate.Numbers(table, template.load(ROOT / "templates" / "row272.toml", table))
-    entry = cell_table.load(ROOT / "cells" / "cells.toml")["INV_1"]
-    return generate.generate_cell("mv272", "INV_1", entry, table, numbers)
+def inverter(table, kit_values):
+    return generate.generate_cell(library.load("mv272", table), "INV_1", kit_values)
 
 
 # EXTRACTION

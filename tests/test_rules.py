@@ -1,4 +1,3 @@
-import os
 import re
 import tomllib
 from pathlib import Path
@@ -40,46 +39,88 @@ EXPECTED_LAYERS = {
     "nwell.label": (64, 5), "nwell.pin": (64, 16), "pwell.label": (64, 59), "pwell.pin": (122, 16),
 }
 
+SYNTHETIC_TECH = CASES / "synthetic.tech"
+SYNTHETIC_DECK = CASES / "synthetic.drc"
+
+# met3 lines of the synthetic inputs, with the distance they give now; Magic
+# distances there are in nanometres
+MAGIC_MET3 = {
+    "met3.1": (' width m3 {} "Metal3 width < %d (met3.1)"\n', "300"),
+    "met3.11": (' maxwidth m3 {} "Metal3 width > %d (met3.11)"\n', "4000"),
+}
+DECK_MET3 = {
+    "met3.1": ('m3.width({}, euclidian).output("met3.1", "met3.1 : min. met3 width : 0.3um")\n', "0.3"),
+    "met3.11": ('m3.drc(width > {}).output("met3.11", "met3.11 : max. met3 width : 4.0um")\n', "4.0"),
+}
+
+DECK_POLY_2 = 'poly.not(areaid_ce).space(0.21, euclidian).output("poly.2", "poly.2 : min. poly spacing : 0.21um")'
+
 
 # HELPERS
-
-def kit_root():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        pytest.fail("PDK_ROOT is not set, so the kit cannot be read")
-    return Path(root)
-
-
-def kit_files():
-    tech = kit_root() / "sky130A/libs.tech"
-    return tech / "magic/sky130A.tech", tech / "klayout/drc/sky130A_mr.drc"
-
 
 def excerpt_files():
     return CASES / "kit_excerpt.tech", CASES / "kit_excerpt.drc"
 
 
-def synthetic_files():
-    return CASES / "synthetic.tech", CASES / "synthetic.drc"
-
-
-def variant(path, old, new, tmp_path):
-    """Copy of a test input with one edit, which must apply exactly once."""
-    text = path.read_text()
-    assert text.count(old) == 1, f"{old!r} must occur once in {path.name}"
+def variant(path, edits, tmp_path):
+    """Copy of a test input with (old, new) edits, each of which must apply exactly once."""
+    data = path.read_bytes()
+    for old, new in edits:
+        old = old.encode() if isinstance(old, str) else old
+        new = new.encode() if isinstance(new, str) else new
+        assert data.count(old) == 1, f"{old!r} must occur once in {path.name}"
+        data = data.replace(old, new)
     copy = tmp_path / path.name
-    copy.write_text(text.replace(old, new))
+    copy.write_bytes(data)
     return copy
 
 
+def line_of(path, text):
+    """Number of the one line of a test input that holds text."""
+    found = [number for number, line in enumerate(path.read_text().splitlines(), 1) if text in line]
+    assert len(found) == 1, f"{text!r} must be on one line of {path.name}"
+    return found[0]
+
+
 def build_synthetic(tech=None, deck=None, required=("poly.1a",)):
-    default_tech, default_deck = synthetic_files()
-    return rules.build_table(tech or default_tech, deck or default_deck, required=required)
+    return rules.build_table(tech or SYNTHETIC_TECH, deck or SYNTHETIC_DECK, required=required)
+
+
+def build_error(tech=None, deck=None):
+    with pytest.raises(RuleError) as error:
+        build_synthetic(tech=tech, deck=deck)
+    return str(error.value)
+
+
+# KIT FILES
+
+def test_kit_files_default_to_sky130a(monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", "/kits")
+    monkeypatch.delenv("PDK", raising=False)
+    assert rules.kit_files() == (
+        Path("/kits/sky130A/libs.tech/magic/sky130A.tech"),
+        Path("/kits/sky130A/libs.tech/klayout/drc/sky130A_mr.drc"),
+    )
+
+
+def test_kit_files_follow_pdk(monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", "/kits")
+    monkeypatch.setenv("PDK", "sky130B")
+    assert rules.kit_files() == (
+        Path("/kits/sky130B/libs.tech/magic/sky130B.tech"),
+        Path("/kits/sky130B/libs.tech/klayout/drc/sky130B_mr.drc"),
+    )
+
+
+def test_kit_files_need_pdk_root(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(RuleError, match="PDK_ROOT is not set"):
+        rules.kit_files()
 
 
 # KIT VALUES
 
-@pytest.mark.parametrize("files", [kit_files, excerpt_files], ids=["kit", "excerpt"])
+@pytest.mark.parametrize("files", [rules.kit_files, excerpt_files], ids=["kit", "excerpt"])
 def test_poly_1a_from_both_sources(files):
     table = rules.build_table(*files())
     rule = table.rule("poly.1a")
@@ -88,7 +129,7 @@ def test_poly_1a_from_both_sources(files):
     assert rule.sources == pytest.approx({"magic": 0.15, "klayout": 0.15})
 
 
-@pytest.mark.parametrize("files", [kit_files, excerpt_files], ids=["kit", "excerpt"])
+@pytest.mark.parametrize("files", [rules.kit_files, excerpt_files], ids=["kit", "excerpt"])
 def test_required_rules_have_kit_values(files):
     table = rules.build_table(*files())
     assert set(EXPECTED) == set(rules.REQUIRED_RULES)
@@ -102,15 +143,31 @@ def test_required_rules_have_kit_values(files):
         assert len(table.rule(name).layers) == 2
 
 
-@pytest.mark.parametrize("files", [kit_files, excerpt_files], ids=["kit", "excerpt"])
+@pytest.mark.parametrize("files", [rules.kit_files, excerpt_files], ids=["kit", "excerpt"])
 def test_required_layers_have_kit_numbers(files):
     table = rules.build_table(*files())
     for name, number in EXPECTED_LAYERS.items():
         assert table.layer(name) == number, name
 
 
+@pytest.mark.parametrize("files", [rules.kit_files, excerpt_files], ids=["kit", "excerpt"])
+def test_kit_grid_is_5_nm(files):
+    assert rules.build_table(*files()).grid == pytest.approx(0.005)
+
+
+@pytest.mark.parametrize("name, magic, klayout, kept", [
+    ("cap2m.11", 1.34, 0.5, 1.34),
+    ("capm.11", 1.34, 0.5, 1.34),
+    ("met3.4", 0.025, 0.065, 0.065),
+])
+def test_kit_disagreements_off_drawn_layers_keep_stricter(name, magic, klayout, kept):
+    rule = rules.build_table(*rules.kit_files()).rule(name)
+    assert rule.value == pytest.approx(kept)
+    assert rule.sources == pytest.approx({"magic": magic, "klayout": klayout})
+
+
 def test_lvt_gate_spacing_names_device_types():
-    table = rules.build_table(*kit_files())
+    table = rules.build_table(*rules.kit_files())
     lvt, hvt = table.rule("lvtn.9").layers
     assert "nfetlvt" in lvt.split(",")
     assert "pfethvt" in hvt.split(",")
@@ -118,31 +175,98 @@ def test_lvt_gate_spacing_names_device_types():
 
 def test_core_only_variant_does_not_override_periphery():
     # Magic poly.8 is 0.13 um, and 0.11 um for SRAM core transistors
-    table = rules.build_table(*kit_files())
+    table = rules.build_table(*rules.kit_files())
     assert table.value("poly.8") == pytest.approx(0.13)
     assert table.value("licon.11") == pytest.approx(0.055)
 
 
 # MERGING TWO SOURCES
 
-def test_magic_stricter_wins():
+@pytest.mark.parametrize("name, magic_edit, deck_edit, kept, sources", [
+    ("met3.1", (" width m3 300 ", " width m3 350 "), None,
+     0.35, {"magic": 0.35, "klayout": 0.3}),
+    ("met3.1", None, ("m3.width(0.3,", "m3.width(0.35,"),
+     0.35, {"magic": 0.3, "klayout": 0.35}),
+    ("met3.11", (" maxwidth m3 4000 ", " maxwidth m3 3000 "), None,
+     3.0, {"magic": 3.0, "klayout": 4.0}),
+    ("met3.11", None, ("drc(width > 4.0)", "drc(width > 3.0)"),
+     3.0, {"magic": 4.0, "klayout": 3.0}),
+], ids=["minimum-magic-stricter", "minimum-deck-stricter", "maximum-magic-smaller", "maximum-deck-smaller"])
+def test_stricter_of_two_sources_is_kept(tmp_path, name, magic_edit, deck_edit, kept, sources):
+    tech = variant(SYNTHETIC_TECH, [magic_edit], tmp_path) if magic_edit else None
+    deck = variant(SYNTHETIC_DECK, [deck_edit], tmp_path) if deck_edit else None
+    rule = build_synthetic(tech=tech, deck=deck).rule(name)
+    assert rule.value == pytest.approx(kept)
+    assert rule.sources == pytest.approx(sources)
+
+
+@pytest.mark.parametrize("source, name, first, second, kept", [
+    ("magic", "met3.1", "300", "350", 0.35),
+    ("magic", "met3.1", "350", "300", 0.35),
+    ("magic", "met3.11", "3000", "4000", 3.0),
+    ("magic", "met3.11", "4000", "3000", 3.0),
+    ("klayout", "met3.1", "0.3", "0.35", 0.35),
+    ("klayout", "met3.1", "0.35", "0.3", 0.35),
+    ("klayout", "met3.11", "3.0", "4.0", 3.0),
+    ("klayout", "met3.11", "4.0", "3.0", 3.0),
+])
+def test_stricter_of_two_lines_in_one_source_is_kept(tmp_path, source, name, first, second, kept):
+    magic, magic_now = MAGIC_MET3[name]
+    deck, deck_now = DECK_MET3[name]
+    if source == "magic":
+        tech_edit = (magic.format(magic_now), magic.format(first) + magic.format(second))
+        deck_edit = (deck.format(deck_now), "")
+    else:
+        tech_edit = (magic.format(magic_now), "")
+        deck_edit = (deck.format(deck_now), deck.format(first) + deck.format(second))
+    tech = variant(SYNTHETIC_TECH, [tech_edit], tmp_path)
+    deck = variant(SYNTHETIC_DECK, [deck_edit], tmp_path)
+    rule = build_synthetic(tech=tech, deck=deck).rule(name)
+    assert rule.value == pytest.approx(kept)
+    assert rule.sources == pytest.approx({source: kept})
+
+
+def test_drawn_layer_rule_given_equal_passes():
     rule = build_synthetic().rule("poly.2")
-    assert rule.value == pytest.approx(0.25)
-    assert rule.sources == pytest.approx({"magic": 0.25, "klayout": 0.21})
+    assert rule.value == pytest.approx(0.21)
+    assert rule.sources == pytest.approx({"magic": 0.21, "klayout": 0.21})
 
 
-def test_klayout_stricter_wins():
-    rule = build_synthetic().rule("li.3")
-    assert rule.value == pytest.approx(0.2)
-    assert rule.sources == pytest.approx({"magic": 0.17, "klayout": 0.2})
+@pytest.mark.parametrize("magic_edit, deck_edit, magic_um, deck_um", [
+    (("allpoly allpoly 210", "allpoly allpoly 250"), None, "0.25", "0.21"),
+    (None, ("space(0.21,", "space(0.25,"), "0.21", "0.25"),
+], ids=["magic-larger", "deck-larger"])
+def test_drawn_layer_rule_given_unequal_fails(tmp_path, magic_edit, deck_edit, magic_um, deck_um):
+    tech = variant(SYNTHETIC_TECH, [magic_edit], tmp_path) if magic_edit else SYNTHETIC_TECH
+    deck = variant(SYNTHETIC_DECK, [deck_edit], tmp_path) if deck_edit else SYNTHETIC_DECK
+    message = build_error(tech=tech, deck=deck)
+    magic_line = line_of(SYNTHETIC_TECH, "(poly.2)")
+    deck_line = line_of(SYNTHETIC_DECK, '"poly.2"')
+    assert message == (
+        f"rule poly.2 on poly disagrees: {tech} line {magic_line} gives {magic_um} um, "
+        f"{deck} line {deck_line} gives {deck_um} um"
+    )
 
 
-def test_stricter_wins_with_sources_swapped(tmp_path):
-    tech = variant(CASES / "synthetic.tech", "allpoly allpoly 250", "allpoly allpoly 210", tmp_path)
-    deck = variant(CASES / "synthetic.drc", "space(0.21,", "space(0.25,", tmp_path)
-    rule = build_synthetic(tech=tech, deck=deck).rule("poly.2")
-    assert rule.value == pytest.approx(0.25)
-    assert rule.sources == pytest.approx({"magic": 0.21, "klayout": 0.25})
+def test_disagreement_names_the_line_of_the_stricter_value(tmp_path):
+    line = ' spacing allpoly allpoly 210 touching_ok "poly spacing < %d (poly.2)"\n'
+    tech = variant(SYNTHETIC_TECH, [(line, line + line.replace(" 210 ", " 250 "))], tmp_path)
+    magic_line = line_of(SYNTHETIC_TECH, "(poly.2)") + 1
+    assert f"{tech} line {magic_line} gives 0.25 um" in build_error(tech=tech)
+
+
+def test_disagreement_on_a_rule_named_after_a_drawn_layer_fails(tmp_path):
+    # the deck measures li.1 on a layer that it does not name
+    deck = variant(SYNTHETIC_DECK, [("li.width(0.17, euclidian)", "input(67, 99).width(0.2, euclidian)")], tmp_path)
+    assert "rule li.1 on li1 disagrees" in build_error(deck=deck)
+
+
+def test_drc_scale_error_shows_as_disagreement(tmp_path):
+    tech = variant(SYNTHETIC_TECH, [(" style drc\n scalefactor 10\n", " style drc\n scalefactor 1\n")], tmp_path)
+    message = build_error(tech=tech)
+    assert re.search(r"rule poly\.1a on poly disagrees: .*synthetic\.tech line \d+ gives 1\.5 um, "
+                     r".*synthetic\.drc line \d+ gives 0\.15 um", message)
+    assert re.search(r"rule li\.1 on li1 disagrees: .* gives 1\.7 um, .* gives 0\.17 um", message)
 
 
 def test_name_with_two_meanings_is_kept_apart():
@@ -160,48 +284,141 @@ def test_area_in_square_micrometres():
     assert rule.sources == pytest.approx({"magic": 0.0561, "klayout": 0.0561})
 
 
+# MANUFACTURING GRID
+
+def test_grid_given_equal_passes():
+    assert build_synthetic().grid == pytest.approx(0.005)
+
+
+def test_grid_comes_from_the_gdsii_style(tmp_path):
+    other = " scalefactor 1 nanometers\n gridlimit 1\n"
+    tech = variant(SYNTHETIC_TECH, [
+        ("style gdsii\n", f"style drc\n{other}\nstyle gdsii\n"),
+        (" layer MET3 m3\n\tcalma 70 20\n", f" layer MET3 m3\n\tcalma 70 20\n\nstyle lef\n{other}"),
+    ], tmp_path)
+    assert build_synthetic(tech=tech).grid == pytest.approx(0.005)
+
+
+@pytest.mark.parametrize("tech_edits, deck_edits, magic_text, deck_text", [
+    ([(" gridlimit 5\n", " gridlimit 10\n")], [],
+     "line 10 (gridlimit 10 nanometers) gives 0.01 um", "line 32 (ongrid 0.005) gives 0.005 um"),
+    ([(" scalefactor 10 nanometers\n", " scalefactor 100 angstroms\n")], [],
+     "line 10 (gridlimit 5 angstroms) gives 0.0005 um", "line 32 (ongrid 0.005) gives 0.005 um"),
+    ([], [("poly.ongrid(0.005)", "poly.ongrid(0.01)"), ("m3.ongrid(0.005)", "m3.ongrid(0.01)")],
+     "line 10 (gridlimit 5 nanometers) gives 0.005 um", "line 32 (ongrid 0.01) gives 0.01 um"),
+], ids=["gridlimit", "magic-unit", "ongrid"])
+def test_grid_given_unequal_fails(tmp_path, tech_edits, deck_edits, magic_text, deck_text):
+    tech = variant(SYNTHETIC_TECH, tech_edits, tmp_path) if tech_edits else SYNTHETIC_TECH
+    deck = variant(SYNTHETIC_DECK, deck_edits, tmp_path) if deck_edits else SYNTHETIC_DECK
+    assert build_error(tech=tech, deck=deck) == (
+        f"manufacturing grid disagrees: {tech} {magic_text}, {deck} {deck_text}"
+    )
+
+
+def test_ongrid_calls_that_disagree_fail(tmp_path):
+    deck = variant(SYNTHETIC_DECK, [("m3.ongrid(0.005)", "m3.ongrid(0.01)")], tmp_path)
+    assert build_error(deck=deck) == (
+        f"ongrid() calls disagree: {deck} line 32 (ongrid 0.005) gives 0.005 um, "
+        f"{deck} line 33 (ongrid 0.01) gives 0.01 um"
+    )
+
+
+def test_grid_missing_from_magic_fails(tmp_path):
+    tech = variant(SYNTHETIC_TECH, [(" gridlimit 5\n", "")], tmp_path)
+    assert build_error(tech=tech) == f"{tech}: cifoutput style gdsii has no gridlimit, so the grid is unknown"
+
+
+def test_grid_missing_from_deck_fails(tmp_path):
+    deck = variant(SYNTHETIC_DECK, [
+        ('poly.ongrid(0.005).output("poly_OFFGRID", "x.1b : OFFGRID vertex on poly")\n', ""),
+        ('m3.ongrid(0.005).output("m3_OFFGRID", "x.1b : OFFGRID vertex on m3")\n', ""),
+    ], tmp_path)
+    assert build_error(deck=deck) == f"{deck}: no ongrid() call, so the grid is unknown"
+
+
+@pytest.mark.parametrize("old, new, message", [
+    (" gridlimit 5\n", " gridlimit\n", "line 10: gridlimit has no value"),
+    (" gridlimit 5\n", " gridlimit 0\n", "line 10: gridlimit '0' is not a positive number"),
+    (" gridlimit 5\n", " gridlimit five\n", "line 10: gridlimit 'five' is not a positive number"),
+])
+def test_garbled_gridlimit_is_named(tmp_path, old, new, message):
+    tech = variant(SYNTHETIC_TECH, [(old, new)], tmp_path)
+    assert build_error(tech=tech) == f"{tech} {message}"
+
+
+@pytest.mark.parametrize("value", ["fine", "0"])
+def test_garbled_ongrid_is_named(tmp_path, value):
+    deck = variant(SYNTHETIC_DECK, [("m3.ongrid(0.005)", f"m3.ongrid({value})")], tmp_path)
+    assert build_error(deck=deck) == f"{deck} line 33: ongrid({value}) is not a positive number"
+
+
 # BUILD STOPS
 
 @pytest.mark.parametrize("which", ["tech", "deck"])
-def test_missing_kit_file_is_named(which):
-    tech, deck = kit_files()
-    missing = kit_root() / "nokit/libs.tech"
+def test_missing_kit_file_is_named(which, tmp_path):
+    tech, deck = rules.kit_files()
+    missing = tmp_path / "nokit" / ("sky130A.tech" if which == "tech" else "sky130A_mr.drc")
     if which == "tech":
-        tech = missing / "magic/sky130A.tech"
+        tech = missing
     else:
-        deck = missing / "klayout/drc/sky130A_mr.drc"
+        deck = missing
     with pytest.raises(RuleError) as error:
         rules.build_table(tech, deck)
-    assert str(tech if which == "tech" else deck) in str(error.value)
+    assert str(missing) in str(error.value)
 
 
 def test_command_line_names_missing_kit(monkeypatch, tmp_path, capsys):
-    kit_root()
     monkeypatch.setenv("PDK", "nokit")
+    tech, _ = rules.kit_files()
     assert cli.main(["rules", "--out", str(tmp_path / "rules.json")]) == 1
-    message = capsys.readouterr().err
-    assert "nokit/libs.tech/magic/sky130A.tech" in message
+    assert str(tech) in capsys.readouterr().err
     assert not (tmp_path / "rules.json").exists()
 
 
 def test_command_line_writes_table(tmp_path):
-    kit_root()
     out = tmp_path / "rules.json"
     assert cli.main(["rules", "--out", str(out)]) == 0
     table = rules.load(out)
     assert all(name in table.rules for name in rules.REQUIRED_RULES)
+    assert table.grid == pytest.approx(0.005)
+
+
+def test_command_line_writes_nothing_on_disagreement(tmp_path, capsys):
+    tech = variant(SYNTHETIC_TECH, [("allpoly allpoly 210", "allpoly allpoly 250")], tmp_path)
+    out = tmp_path / "rules.json"
+    assert cli.main(["rules", "--tech", str(tech), "--deck", str(SYNTHETIC_DECK), "--out", str(out)]) == 1
+    assert "rule poly.2 on poly disagrees" in capsys.readouterr().err
+    assert not out.exists()
+
+
+@pytest.mark.parametrize("old, new, message", [
+    (" scalefactor 10 nanometers\n", " scalefactor\n", "line 9: scalefactor has no value"),
+    (" style drc\n scalefactor 10\n", " style drc\n scalefactor\n", "line 102: scalefactor has no value"),
+    (" style drc\n scalefactor 10\n", " style drc\n scalefactor 1O\n",
+     "line 102: scalefactor '1O' is not a positive number"),
+], ids=["cifoutput", "drc", "drc-letter"])
+def test_garbled_magic_scalefactor_is_named(tmp_path, old, new, message):
+    tech = variant(SYNTHETIC_TECH, [(old, new)], tmp_path)
+    assert build_error(tech=tech) == f"{tech} {message}"
+
+
+@pytest.mark.parametrize("tech, deck, path, message", [
+    ("latin1.tech", "synthetic.drc", "latin1.tech", "line 7: byte 0xb5 at offset 72 is not UTF-8"),
+    ("synthetic.tech", "latin1.drc", "latin1.drc", "line 2: byte 0xb5 at offset 103 is not UTF-8"),
+], ids=["tech", "deck"])
+def test_non_utf8_kit_file_is_named(tech, deck, path, message):
+    assert build_error(tech=CASES / tech, deck=CASES / deck) == f"{CASES / path} {message}"
 
 
 @pytest.mark.parametrize("old, new, rule", [
-    ("spacing allpoly allpoly 250 touching_ok", "spacing allpoly allpoly 25O touching_ok", "poly.2"),
+    ("spacing allpoly allpoly 210 touching_ok", "spacing allpoly allpoly 21O touching_ok", "poly.2"),
     ("width li 170", "widht li 170", "li.1"),
 ])
 def test_garbled_magic_line_is_named(tmp_path, old, new, rule):
-    tech = variant(CASES / "synthetic.tech", old, new, tmp_path)
-    with pytest.raises(RuleError) as error:
-        build_synthetic(tech=tech)
-    assert f"rule {rule}" in str(error.value)
-    assert "synthetic.tech" in str(error.value)
+    tech = variant(SYNTHETIC_TECH, [(old, new)], tmp_path)
+    message = build_error(tech=tech)
+    assert f"rule {rule}" in message
+    assert "synthetic.tech" in message
 
 
 @pytest.mark.parametrize("old, new, rule", [
@@ -210,16 +427,44 @@ def test_garbled_magic_line_is_named(tmp_path, old, new, rule):
     ("poly.not(areaid_ce).space", "poly.not(areaid_ce.space", "poly.2"),
 ])
 def test_garbled_klayout_line_is_named(tmp_path, old, new, rule):
-    deck = variant(CASES / "synthetic.drc", old, new, tmp_path)
-    with pytest.raises(RuleError) as error:
-        build_synthetic(deck=deck)
-    assert f"rule {rule}" in str(error.value)
-    assert "synthetic.drc" in str(error.value)
+    deck = variant(SYNTHETIC_DECK, [(old, new)], tmp_path)
+    message = build_error(deck=deck)
+    assert f"rule {rule}" in message
+    assert "synthetic.drc" in message
+
+
+@pytest.mark.parametrize("garbled", [
+    DECK_POLY_2.replace("not(areaid_ce)", "not(areaid_ce").replace(".output(", ".outpt("),
+    DECK_POLY_2.replace('output("poly.2"', 'output(poly.2"'),
+    DECK_POLY_2.replace('0.21um")', '0.21um)'),
+    DECK_POLY_2.replace('"poly.2",', '"poly.2,'),
+    DECK_POLY_2.replace(".output(", ".outpt("),
+    DECK_POLY_2.replace(".output(", " + output("),
+    DECK_POLY_2.replace('.output("poly.2", ', '.output "poly.2", '),
+], ids=["bracket-and-method", "opening-quote", "closing-quote", "quote-in-name", "misspelt", "operator", "no-bracket"])
+def test_garbled_statement_before_good_one_names_itself(tmp_path, garbled):
+    deck = variant(SYNTHETIC_DECK, [(DECK_POLY_2, garbled)], tmp_path)
+    message = build_error(deck=deck)
+    line = line_of(SYNTHETIC_DECK, '"poly.2"')
+    assert message.startswith(f"{deck} line {line}: cannot parse rule poly.2 on poly (")
+    assert "li.1" not in message
+
+
+@pytest.mark.parametrize("old, new, rule, reason", [
+    ("poly.not(areaid_ce).space(0.21, euclidian)", "poly.not(areaid_ce).space()", "poly.2", "space() has no distance"),
+    ("m3.space(0.3, euclidian)", "m3.space()", "met3.2", "space() has no distance"),
+    ("li.width(0.17, euclidian)", "li.width", "li.1", "width() has no distance"),
+    ("m3.space(0.3, euclidian)", "m3.separation(m2)", "met3.2", "separation() has a layer but no distance"),
+], ids=["drawn-layer", "other-layer", "no-brackets", "separation"])
+def test_measure_without_distance_is_named(tmp_path, old, new, rule, reason):
+    deck = variant(SYNTHETIC_DECK, [(old, new)], tmp_path)
+    line = line_of(SYNTHETIC_DECK, f'"{rule}"')
+    assert build_error(deck=deck) == f"{deck} line {line}: rule {rule}: {reason}"
 
 
 def test_missing_required_rule_is_named(tmp_path):
     line = ' overhang *poly allfetsstd,allfetsspecial 130 "poly overhang of transistor < %d (poly.8)"\n'
-    tech = variant(CASES / "kit_excerpt.tech", line, "", tmp_path)
+    tech = variant(CASES / "kit_excerpt.tech", [(line, "")], tmp_path)
     with pytest.raises(RuleError) as error:
         rules.build_table(tech, CASES / "kit_excerpt.drc")
     assert re.search(r"required rules missing .*\bpoly\.8\b", str(error.value))
@@ -232,23 +477,10 @@ def test_missing_synthetic_rule_is_named():
 
 
 def test_layer_disagreement_is_named(tmp_path):
-    deck = variant(CASES / "synthetic.drc", "poly = polygons(66, 20)", "poly = polygons(66, 21)", tmp_path)
-    with pytest.raises(RuleError) as error:
-        build_synthetic(deck=deck)
-    message = str(error.value)
+    deck = variant(SYNTHETIC_DECK, [("poly = polygons(66, 20)", "poly = polygons(66, 21)")], tmp_path)
+    message = build_error(deck=deck)
     assert "layer poly" in message
     assert "66/20" in message and "66/21" in message
-
-
-@pytest.mark.parametrize("old, new", [
-    (" style drc\n scalefactor 10\n", " style drc\n scalefactor 1\n"),
-    (" scalefactor 10 nanometers\n", " scalefactor 10 angstroms\n"),
-])
-def test_scale_error_fails_unit_check(tmp_path, old, new):
-    tech = variant(CASES / "synthetic.tech", old, new, tmp_path)
-    with pytest.raises(RuleError) as error:
-        build_synthetic(tech=tech)
-    assert "unit check failed: poly.1a" in str(error.value)
 
 
 # TABLE FILE
@@ -261,6 +493,55 @@ def test_table_round_trip_is_stable(tmp_path):
     assert first.read_text() == second.read_text()
     assert rules.load(first).rule("poly.2") == table.rule("poly.2")
     assert rules.load(first).layer("li1.pin") == (67, 16)
+    assert rules.load(first).grid == 0.005
+
+
+def test_table_without_grid_is_not_written(tmp_path):
+    table = build_synthetic()
+    path = tmp_path / "rules.json"
+    with pytest.raises(RuleError, match="rule table has no manufacturing grid"):
+        rules.RuleTable(table.rules, table.layers, table.sources).write(path)
+    assert not path.exists()
+
+
+def test_load_small_table():
+    table = rules.load(CASES / "small_rules.json")
+    assert table.grid == 0.005
+    assert table.value("poly.1a") == 0.15
+
+
+def test_grid_is_read_from_the_table(tmp_path):
+    path = variant(CASES / "small_rules.json", [('"grid": 0.005,', '"grid": 0.0025,')], tmp_path)
+    assert rules.load(path).grid == 0.0025
+
+
+def test_grid_is_written_to_the_table(tmp_path):
+    table = rules.load(CASES / "small_rules.json")
+    path = tmp_path / "rules.json"
+    rules.RuleTable(table.rules, table.layers, table.sources, grid=0.01).write(path)
+    assert '"grid": 0.01,' in path.read_text()
+
+
+@pytest.mark.parametrize("new, message", [
+    ("", "rule table has no grid"),
+    ('"grid": 0,\n', "grid 0 is not a positive length in um"),
+    ('"grid": -0.005,\n', "grid -0.005 is not a positive length in um"),
+    ('"grid": "0.005",\n', 'grid "0.005" is not a positive length in um'),
+    ('"grid": true,\n', "grid true is not a positive length in um"),
+    ('"grid": null,\n', "grid null is not a positive length in um"),
+], ids=["missing", "zero", "negative", "text", "boolean", "null"])
+def test_load_table_with_bad_grid_names_file_and_value(tmp_path, new, message):
+    path = variant(CASES / "small_rules.json", [('"grid": 0.005,\n', new)], tmp_path)
+    with pytest.raises(RuleError) as error:
+        rules.load(path)
+    assert str(error.value).startswith(f"{path}: {message}")
+
+
+def test_load_non_utf8_table_names_file_and_byte():
+    path = CASES / "latin1_rules.json"
+    with pytest.raises(RuleError) as error:
+        rules.load(path)
+    assert str(error.value) == f"{path} line 20: byte 0xb5 at offset 287 is not UTF-8"
 
 
 def test_load_missing_table_names_file(tmp_path):
@@ -281,8 +562,8 @@ def test_missing_rule_and_layer_lookups():
     table = build_synthetic()
     with pytest.raises(RuleError, match="rule poly.8 is missing from the rule table"):
         table.value("poly.8")
-    with pytest.raises(RuleError, match="layer met3 is missing"):
-        table.layer("met3")
+    with pytest.raises(RuleError, match="layer met4 is missing"):
+        table.layer("met4")
 
 
 # TEMPLATE HOOK
@@ -297,5 +578,5 @@ def test_template_with_unknown_rule_names_file_and_rule():
             for key, text in items.items():
                 for name in re.findall(r"\{([^{}]+)\}", str(text)):
                     found[name] = rules.resolve(table, name, f"{path.name}: {section}.{key}")
-    assert found == pytest.approx({"poly.1a": 0.15, "poly.2": 0.25})
+    assert found == pytest.approx({"poly.1a": 0.15, "poly.2": 0.21})
     assert str(error.value) == f"{path.name}: device.end_cap: rule poly.8 is not in the rule table"

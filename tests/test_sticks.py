@@ -98,12 +98,15 @@ def test_stick_not_in_utf8_names_file(tmp_path):
     ("A:0.65", "A", "n slot 1", "is not NET:W"),
     ("A:0.65", "A:", "n slot 1", "is not NET:W"),
     ("B:0.42", "B:wide", "p slot 3", "is not a number"),
+    ("B:0.42", "B:nan", "p slot 3", "width of 'B:nan' is not a positive length"),
+    ("B:0.42", "B:inf", "p slot 3", "width of 'B:inf' is not a positive length"),
+    ("B:0.42", "B:-0.42", "p slot 3", "width of 'B:-0.42' is not a positive length"),
     ("~m", "~3m", "n slot 2", "is not a net"),
     ('n = "VGND', 'n = "~VGND', "n slot 0", "a row end needs a contact"),
     ('0.42 VPWR"', '0.42 ~VPWR"', "p slot 4", "a row end needs a contact"),
 ], ids=[
     "unknown-section", "missing-row", "unequal-rows", "gate-without-w", "gate-with-empty-w",
-    "non-numeric-w", "diffusion-not-a-net", "first-end-without-contact", "last-end-without-contact",
+    "non-numeric-w", "w-nan", "w-inf", "w-negative", "diffusion-not-a-net", "first-end-without-contact", "last-end-without-contact",
 ])
 def test_bad_row_is_named(tmp_path, old, new, item, why):
     fails(variant(old, new, tmp_path), item, why)

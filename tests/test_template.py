@@ -1,10 +1,9 @@
-import os
 import re
 from pathlib import Path
 
 import pytest
 
-from mixvth import rules, template
+from mixvth import template
 from mixvth.errors import BuildError
 from mixvth.rules import Rule, RuleTable
 
@@ -20,13 +19,13 @@ def small_table():
     return RuleTable({name: Rule(name, "width", value, "um", ["poly"]) for name, value in values.items()})
 
 
-@pytest.fixture(scope="module")
-def kit_table():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        pytest.fail("PDK_ROOT is not set, so the kit cannot be read")
-    tech = Path(root) / "sky130A/libs.tech"
-    return rules.build_table(tech / "magic/sky130A.tech", tech / "klayout/drc/sky130A_mr.drc")
+def variant(name, old, new, tmp_path):
+    """Copy of a kit template with one edit, which must apply exactly once."""
+    text = (TEMPLATES / f"{name}.toml").read_text()
+    assert text.count(old) == 1, f"{old!r} must occur once in {name}.toml"
+    copy = tmp_path / f"{name}.toml"
+    copy.write_text(text.replace(old, new))
+    return copy
 
 
 # FORMULAS
@@ -121,54 +120,76 @@ def test_template_not_in_utf8_names_file(tmp_path):
         template.load(path, small_table())
 
 
+@pytest.mark.parametrize("text", ["{poly.2} / 0", "{poly.2} / ({poly.8} - {poly.8})"], ids=["zero", "difference"])
+def test_formula_dividing_by_zero_fails(text):
+    where = "small.toml [device] diffusion_margin"
+    with pytest.raises(BuildError, match=re.escape(f"{where}: formula {text!r} divides by zero")):
+        template.evaluate(text, small_table(), where)
+
+
 # KIT TEMPLATES
 
-def test_row272_diffusion_margin(kit_table):
-    row272 = template.load(TEMPLATES / "row272.toml", kit_table)
-    expected = kit_table.value("poly.2") / 2 + kit_table.value("poly.8")
-    assert row272.um("device", "diffusion_margin") == pytest.approx(0.235)
-    assert row272.um("device", "diffusion_margin") == pytest.approx(expected)
+def test_row272_frame_in_nanometres(kit_table):
+    frame = template.load_frame(TEMPLATES / "row272.toml", kit_table)
+    assert (frame.height, frame.site_width, frame.tracks) == (2720, 460, 8)
+    assert (frame.margin, frame.width_min, frame.length) == (235, 420, 150)
+    assert (frame.n_bottom, frame.p_top) == (235, 2485)
+    assert frame.hvtp_band and frame.hvtp_bottom == 1250 and frame.island_margin is None
+    assert frame.select == template.Select(nsdm_top=1015, psdm_bottom=1355, overhang=190, npc_margin=100)
+    assert frame.libraries == ("mv272", "mv272b")
+    assert frame.track(7) == 2550
 
 
-@pytest.mark.parametrize("name", ["row272", "track12"])
-def test_height_is_whole_tracks(kit_table, name):
-    loaded = template.load(TEMPLATES / f"{name}.toml", kit_table)
-    tracks = loaded.um("pin_grid", "tracks")
-    assert tracks * loaded.nm("pin_grid", "y_pitch") == loaded.nm("row", "height")
+def test_track12_frame_loads(kit_table):
+    frame = template.load_frame(TEMPLATES / "track12.toml", kit_table)
+    assert (frame.height, frame.tracks, frame.site) == (4080, 12, "mv12t_site")
+    assert not frame.hvtp_band and frame.island_margin == 190
+    assert frame.select is None
+    assert frame.libraries == ("mv12t",)
 
 
-def test_track12_has_twelve_tracks(kit_table):
-    track12 = template.load(TEMPLATES / "track12.toml", kit_table)
-    assert track12.um("pin_grid", "tracks") == 12
+# FRAME LIMITS
+# Each pair is one edit at the limit, which loads, and one just past it, which fails.
+
+@pytest.mark.parametrize("name, old, at_limit, past, message", [
+    ("row272", 'length = "{poly.1a}"', "length = 0.15", "length = 0.145", "[device] length 0.145 um is under poly.1a (0.15 um)"),
+    ("row272", "n_width_max = 0.65 ", "n_width_max = 0.42 ", "n_width_max = 0.415 ", "[device] n_width_max 0.415 um is under width_min"),
+    ("row272", "n_width_max = 0.65 ", "n_width_max = 0.73 ", "n_width_max = 0.735 ", "an nfet of n_width_max reaches 0.97 um, within difftap.9 of the n-well edge at 1.305 um"),
+    ("row272", "p_width_max = 1.0 ", "p_width_max = 1.0 ", "p_width_max = 1.005 ", "a pfet of p_width_max reaches down to 1.48 um, within difftap.8 of the n-well edge at 1.305 um"),
+    ("track12", "nwell_bottom = 2.04", "nwell_bottom = 1.445", "nwell_bottom = 1.44", "the lowest pfet at 1.62 um is within lvtn.9 of the tallest nfet at 0.885 um"),
+    ("track12", 'island_margin = "{hvtp.2} / 2"', "island_margin = 0.19", "island_margin = 0.185", "[implant] island_margin 0.185 um is under half of hvtp.2"),
+], ids=["length", "width-min", "nfet-at-nwell", "pfet-at-nwell", "lvtn9-gap", "island-margin"])
+def test_frame_limit(kit_table, tmp_path, name, old, at_limit, past, message):
+    template.load_frame(variant(name, old, at_limit, tmp_path), kit_table)
+    path = variant(name, old, past, tmp_path)
+    with pytest.raises(BuildError, match=re.escape(f"{path}: {message}")):
+        template.load_frame(path, kit_table)
 
 
-# The three properties that the n-well comment of track12.toml claims.
+# BAD TEMPLATES
 
-@pytest.fixture(scope="module")
-def track12(kit_table):
-    loaded = template.load(TEMPLATES / "track12.toml", kit_table)
-    values = {
-        "margin": loaded.nm("device", "diffusion_margin"),
-        "n_width": loaded.nm("device", "n_width_max"),
-        "p_width": loaded.nm("device", "p_width_max"),
-        "nwell_bottom": loaded.nm("well", "nwell_bottom"),
-        "height": loaded.nm("row", "height"),
-    }
-    for rule in ("difftap.8", "difftap.9", "lvtn.9"):
-        values[rule] = template.to_nm(kit_table.value(rule))
-    return values
-
-
-def test_track12_nfet_fits_below_nwell(track12):
-    assert track12["margin"] + track12["n_width"] + track12["difftap.9"] <= track12["nwell_bottom"]
-
-
-def test_track12_pfet_fits_above_nwell_bottom(track12):
-    lowest = track12["nwell_bottom"] + track12["difftap.8"]
-    assert lowest + track12["p_width"] + track12["margin"] <= track12["height"]
-
-
-def test_track12_lowest_pfet_clears_tallest_nfet_by_lvtn_9(track12):
-    nfet_top = track12["margin"] + track12["n_width"]
-    pfet_bottom = track12["nwell_bottom"] + track12["difftap.8"]
-    assert pfet_bottom - nfet_top > track12["lvtn.9"]
+@pytest.mark.parametrize("name, old, new, message", [
+    ("row272", "hvtp_full_width = true", 'hvtp_full_width = "true"', "[implant] hvtp_full_width = 'true' is not true or false"),
+    ("row272", "hvtp_full_width = true", "hvtp_full_width = 1", "[implant] hvtp_full_width = 1 is not true or false"),
+    ("track12", "hvtp_full_width = false", 'hvtp_full_width = "false"', "[implant] hvtp_full_width = 'false' is not true or false"),
+    ("row272", "tracks = 8", 'tracks = "eight"', "[pin_grid] tracks = 'eight' is not a whole number of at least 1"),
+    ("row272", "tracks = 8", "tracks = 8.9", "[pin_grid] tracks = 8.9 is not a whole number of at least 1"),
+    ("row272", "tracks = 8", "tracks = 0", "[pin_grid] tracks = 0 is not a whole number of at least 1"),
+    ("track12", "tracks = 12", "tracks = 11", "[row] height 4.08 um is not 11 tracks of 0.34 um"),
+    ("row272", "nwell_bottom = 1.305", "nwell_bottom = 1.302", "[well] nwell_bottom = 1.302 um is off the 5 nm grid"),
+    ("row272", "nwell_bottom = 1.305", "nwell_bottom = nan", "[well] nwell_bottom = nan is not a number"),
+    ("row272", 'libraries = ["mv272", "mv272b"]', 'libraries = "mv272"', "[row] libraries = 'mv272' is not a list of names"),
+    ("row272", "hvtp_bottom = 1.25 ", "hvtp_top = 1.25 ", "[implant] has no hvtp_bottom"),
+    ("track12", "island_margin =", "margin =", "[implant] has no island_margin"),
+    ("row272", 'diffusion_margin = "{poly.2} / 2 + {poly.8}"', 'diffusion_margin = "{poly.2} / (2 - 2)"', "[device] diffusion_margin: formula '{poly.2} / (2 - 2)' divides by zero"),
+], ids=[
+    "flag-string", "flag-number", "flag-string-false", "tracks-word", "tracks-fraction", "tracks-zero",
+    "height-not-tracks", "off-grid", "not-a-number", "libraries-string", "band-without-bottom",
+    "islands-without-margin", "divide-by-zero",
+])
+def test_bad_template_is_named(kit_table, tmp_path, name, old, new, message):
+    path = variant(name, old, new, tmp_path)
+    with pytest.raises(BuildError) as error:
+        template.load_frame(path, kit_table)
+    assert str(error.value).startswith(str(path))
+    assert message in str(error.value)

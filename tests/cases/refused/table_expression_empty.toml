@@ -1,0 +1,8 @@
+[INV_1]
+libraries = ["mv272"]
+kind = "logic"
+ports = "A VGND VNB VPB VPWR Y"
+inputs = "A"
+outputs = "Y"
+function = { Y = "()" }
+spacer = { A = 0 }

@@ -31,7 +31,8 @@ A level names a height. `n0` and `n1` are the contact rows of the n diffusion,
 contacts beside narrow devices, and a wire at `between` touches one at `mid`
 and passes both. `via_n` and `via_p` hold met1 just clear of the rails, and
 `t0` to `t7` are the pin grid tracks. Every value follows from
-`templates/row272.toml` and the rules it names.
+`templates/row272.toml` and the rules it names, and every half of a rule is
+rounded up to the kit's manufacturing grid.
 
 ## Sections
 
@@ -44,7 +45,9 @@ and passes both. `via_n` and `via_p` hold met1 just clear of the rails, and
 
 ## Solving
 
-Every distinct slot is one variable in x. Each pair of shapes on layers that a
+`mixvth.generate` turns a stick into shapes, and `mixvth.compact` holds what the
+retargeter shares with it: the shapes, the rule values in nanometres, the pair
+constraints and the solver. Every distinct slot is one variable in x. Each pair of shapes on layers that a
 rule binds, and whose heights come closer than the rule, gives a difference
 constraint in x with the rule's name. Shapes that span several slots and meet a
 shape of another net at the same height are a stick error, because no position
@@ -53,12 +56,31 @@ side edges, so that any two cells abut in either flip. `mixvth.compact` finds th
 least positions, then pins are moved right until each covers a grid crossing,
 and the width is rounded up to whole sites.
 
+## Refusals
+
+The generator stops a cell with the stick's file, the item and the value, and
+writes no GDS of the library, where
+
+- a W is not finite, lies off the manufacturing grid, is under `width_min` or is over its row's maximum;
+- a level is not drawn in the template, such as track `t9` in an 8-track row;
+- a contacted diffusion has no device beside it;
+- a wire point sits on a contact row that its own diffusion does not draw, and the polyline reaches no row that it does draw;
+- a shape comes within its spacing rule of a rail, which no position in x can mend.
+
 ## Templates and cell table
+
+A library takes the one template in `templates/` whose `[row] libraries` names
+it. `mixvth.template` loads it into a row frame in nanometres and checks the
+frame against the rules: the gate length against poly.1a, the widest devices
+against the n-well edge (difftap.8, difftap.9) and, for a row with implant
+islands, the island margin against hvtp.2 and lvtn.2 and the gap between the
+widest devices against lvtn.9. The hvtp band and the `[select]` bands are the
+source generator's, so only `row272.toml` gives them.
 
 Template values are kit conventions of sky130_fd_sc_hd or our own requirements.
 A string value is a formula over rules in braces, such as
 `"{poly.2} / 2 + {poly.8}"`, which `mixvth.template` evaluates against
-`build/rules.json`.
+`build/rules.json`. Flags are TOML booleans and counts are TOML integers.
 
 In `cells/cells.toml`, functions use Liberty operators. A three-state output
 floats while its `three_state` expression is true. The spacer vector gives the
@@ -66,7 +88,8 @@ level of each input in the spacer state of dual-rail four-phase logic.
 
 ## Views
 
-The LEF writer extracts the layout with `mixvth.recover` and writes li1 and met1
+`mixvth.layout` writes the GDS: the placed shapes, the pins, the row frame with
+its rails, wells and implants, the power labels and the TAP. The LEF writer extracts the layout with `mixvth.recover` and writes li1 and met1
 of each signal net as its pin, other metal as obstruction, and the antenna areas
 of each signal pin. The Verilog writer takes the function and three-state
 expression of each cell from `cells/cells.toml`.
