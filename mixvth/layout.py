@@ -127,7 +127,7 @@ def write_pins(writer, shapes, pins, position, frame, values, where):
 def draw_tap(writer, frame, values):
     """Substrate tie to VGND below the n-well, n-well tie to VPWR inside it."""
     width = frame.site_width
-    x = width // 2
+    x = values.half(width)
     half = values.half(values.contact)
     select = frame.select.overhang
 

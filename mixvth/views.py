@@ -1,5 +1,4 @@
 import re
-from pathlib import Path
 
 import klayout.db as db
 

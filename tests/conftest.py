@@ -23,3 +23,28 @@ def kit_rules_path(kit_table, tmp_path_factory):
 @pytest.fixture(scope="session")
 def kit_values(kit_table):
     return RuleValues(kit_table)
+
+
+@pytest.fixture
+def edited(tmp_path):
+    """Copy of an input file with one edit, which must apply exactly once."""
+
+    def copy_with(path, old, new):
+        text = path.read_text()
+        assert text.count(old) == 1, f"{old!r} must occur once in {path.name}"
+        copy = tmp_path / path.name
+        copy.write_text(text.replace(old, new))
+        return copy
+
+    return copy_with
+
+
+@pytest.fixture
+def stale_build(tmp_path):
+    """A build folder holding a view of mv272 in each view folder, as an earlier build leaves them."""
+    build = tmp_path / "build"
+    for view in ("gds", "lef", "verilog"):
+        folder = build / "mv272" / view
+        folder.mkdir(parents=True)
+        (folder / f"mv272__OLD.{view}").write_text("left by an earlier build\n")
+    return build

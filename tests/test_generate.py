@@ -44,15 +44,6 @@ def refuses(path, frame, values, message, nets=("A", "B", "Y")):
     assert message in str(error.value)
 
 
-def variant(name, old, new, tmp_path):
-    """Copy of a case stick with one edit, which must apply exactly once."""
-    text = (CASES / f"{name}.toml").read_text()
-    assert text.count(old) == 1, f"{old!r} must occur once in {name}.toml"
-    path = tmp_path / f"{name}.toml"
-    path.write_text(text.replace(old, new))
-    return path
-
-
 # CELL SIZES AND PINS
 # Hand values: sites of 0.46 um, rows of 2.72 um, li1 tracks at x 0.23 + 0.46 k and y 0.17 + 0.34 j.
 
@@ -104,8 +95,8 @@ def test_shape_at_the_rail_limit_passes_and_just_past_fails(mv272, kit_values):
         check_rails([Shape("li1", "Y", 2000, 2470, "s0", -85, "s0", 85)], kit_values, mv272.frame, "rail")
 
 
-def test_stick_wire_on_the_rail_is_refused(mv272, kit_values, tmp_path):
-    path = variant("step_narrow_left", 'Y = ["0:n0 0:p2", "4:n1 4:p2"]', 'Y = ["0:n0 0:p2", "4:n1 4:p2", "2:gnd 4:gnd"]', tmp_path)
+def test_stick_wire_on_the_rail_is_refused(mv272, kit_values, edited):
+    path = edited(CASES / "step_narrow_left.toml", 'Y = ["0:n0 0:p2", "4:n1 4:p2"]', 'Y = ["0:n0 0:p2", "4:n1 4:p2", "2:gnd 4:gnd"]')
     refuses(path, mv272.frame, kit_values, "li1 of Y at s2 is")
 
 
@@ -137,14 +128,14 @@ def test_step_across_diffusion_without_contact_fails(mv272, kit_values):
     ("VPWR B:0.42", "VPWR B:1.005", "p slot 3: W 1.005 is over the row's 1"),
     ('Y = ["0:n0 0:p2", "4:n1 4:p2"]', 'Y = ["0:n1 0:p2", "4:n1 4:p2"]', "li1 Y: point 0:n1 is on no contact row of the n diffusion at slot 0, which draws n0"),
 ], ids=["track-outside-row", "w-off-grid", "w-under-min", "w-over-n-row", "w-over-p-row", "wire-on-missing-row"])
-def test_bad_stick_is_named(mv272, kit_values, tmp_path, old, new, message):
-    path = variant("step_narrow_left", old, new, tmp_path)
+def test_bad_stick_is_named(mv272, kit_values, edited, old, new, message):
+    path = edited(CASES / "step_narrow_left.toml", old, new)
     refuses(path, mv272.frame, kit_values, message)
 
 
-def test_wire_through_a_drawn_row_is_accepted(mv272, kit_values, tmp_path):
+def test_wire_through_a_drawn_row_is_accepted(mv272, kit_values, edited):
     # A point on a missing row is fine where the polyline runs on to a drawn row.
-    path = variant("step_narrow_left", '"0:n0 0:p2"', '"0:n0 0:n1 0:p2"', tmp_path)
+    path = edited(CASES / "step_narrow_left.toml", '"0:n0 0:p2"', '"0:n0 0:n1 0:p2"')
     stick = load_stick(path)
     generate.draw_stick("wire", stick, mv272.frame, kit_values, ["A", "B", "Y"])
 

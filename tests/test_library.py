@@ -70,27 +70,18 @@ def test_cell_outside_the_library_is_named(kit_table, kit_values, tmp_path):
 
 # COMMAND LINE
 
-def stale_views(build):
-    for view in library.VIEWS:
-        folder = build / "mv272" / view
-        folder.mkdir(parents=True)
-        (folder / f"mv272__OLD.{view}").write_text("left by an earlier build\n")
-
-
-def test_failed_generate_leaves_no_earlier_views(tmp_path, capsys):
-    stale_views(tmp_path)
-    status = cli.main(["generate", "--lib", "mv272", "--rules", str(tmp_path / "absent.json"), "--build", str(tmp_path)])
+def test_failed_generate_leaves_no_earlier_views(stale_build, tmp_path, capsys):
+    status = cli.main(["generate", "--lib", "mv272", "--rules", str(tmp_path / "absent.json"), "--build", str(stale_build)])
     assert status == 1
     assert "absent.json" in capsys.readouterr().err
-    assert not any((tmp_path / "mv272").rglob("*.*"))
+    assert not any((stale_build / "mv272").rglob("*.*"))
 
 
-def test_failed_lef_leaves_no_earlier_lef(tmp_path, kit_rules_path):
-    stale_views(tmp_path)
-    shutil.rmtree(tmp_path / "mv272" / "gds")
-    status = cli.main(["views", "lef", "--lib", "mv272", "--rules", str(kit_rules_path), "--build", str(tmp_path)])
+def test_failed_lef_leaves_no_earlier_lef(stale_build, kit_rules_path):
+    shutil.rmtree(stale_build / "mv272" / "gds")
+    status = cli.main(["views", "lef", "--lib", "mv272", "--rules", str(kit_rules_path), "--build", str(stale_build)])
     assert status == 1
-    assert not (tmp_path / "mv272" / "lef").exists()
+    assert not (stale_build / "mv272" / "lef").exists()
 
 
 def test_unknown_library_exits_non_zero(tmp_path, kit_rules_path, capsys):

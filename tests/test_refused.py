@@ -11,24 +11,17 @@ CASES = ROOT / "tests" / "cases"
 REFUSED = tomllib.loads((CASES / "refused" / "cases.toml").read_text())
 
 
-def stale_views(build):
-    for view in library.VIEWS:
-        folder = build / "mv272" / view
-        folder.mkdir(parents=True)
-        (folder / f"mv272__OLD.{view}").write_text("left by an earlier build\n")
-
-
 def run(arguments, capsys):
     status = cli.main(arguments)
     return status, capsys.readouterr().err
 
 
 @pytest.mark.parametrize("name", list(REFUSED))
-def test_build_refuses_and_leaves_nothing(name, tmp_path, monkeypatch, capsys, kit_rules_path):
+def test_build_refuses_and_leaves_nothing(name, stale_build, tmp_path, monkeypatch, capsys, kit_rules_path):
     case = REFUSED[name]
-    build = tmp_path / "build"
-    if "tech" not in case and "deck" not in case:
-        stale_views(build)
+    build = stale_build
+    if "tech" in case or "deck" in case:
+        shutil.rmtree(build / "mv272")
 
     if "replaces" in case:
         project = tmp_path / "project"

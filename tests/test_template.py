@@ -19,15 +19,6 @@ def small_table():
     return RuleTable({name: Rule(name, "width", value, "um", ["poly"]) for name, value in values.items()})
 
 
-def variant(name, old, new, tmp_path):
-    """Copy of a kit template with one edit, which must apply exactly once."""
-    text = (TEMPLATES / f"{name}.toml").read_text()
-    assert text.count(old) == 1, f"{old!r} must occur once in {name}.toml"
-    copy = tmp_path / f"{name}.toml"
-    copy.write_text(text.replace(old, new))
-    return copy
-
-
 # FORMULAS
 
 @pytest.mark.parametrize("text, expected", [
@@ -159,9 +150,9 @@ def test_track12_frame_loads(kit_table):
     ("track12", "nwell_bottom = 2.04", "nwell_bottom = 1.445", "nwell_bottom = 1.44", "the lowest pfet at 1.62 um is within lvtn.9 of the tallest nfet at 0.885 um"),
     ("track12", 'island_margin = "{hvtp.2} / 2"', "island_margin = 0.19", "island_margin = 0.185", "[implant] island_margin 0.185 um is under half of hvtp.2"),
 ], ids=["length", "width-min", "nfet-at-nwell", "pfet-at-nwell", "lvtn9-gap", "island-margin"])
-def test_frame_limit(kit_table, tmp_path, name, old, at_limit, past, message):
-    template.load_frame(variant(name, old, at_limit, tmp_path), kit_table)
-    path = variant(name, old, past, tmp_path)
+def test_frame_limit(kit_table, edited, name, old, at_limit, past, message):
+    template.load_frame(edited(TEMPLATES / f"{name}.toml", old, at_limit), kit_table)
+    path = edited(TEMPLATES / f"{name}.toml", old, past)
     with pytest.raises(BuildError, match=re.escape(f"{path}: {message}")):
         template.load_frame(path, kit_table)
 
@@ -187,8 +178,8 @@ def test_frame_limit(kit_table, tmp_path, name, old, at_limit, past, message):
     "height-not-tracks", "off-grid", "not-a-number", "libraries-string", "band-without-bottom",
     "islands-without-margin", "divide-by-zero",
 ])
-def test_bad_template_is_named(kit_table, tmp_path, name, old, new, message):
-    path = variant(name, old, new, tmp_path)
+def test_bad_template_is_named(kit_table, edited, name, old, new, message):
+    path = edited(TEMPLATES / f"{name}.toml", old, new)
     with pytest.raises(BuildError) as error:
         template.load_frame(path, kit_table)
     assert str(error.value).startswith(str(path))
