@@ -98,9 +98,6 @@ class Template:
             raise BuildError(f"{self.path}: [{section}] {key} = {value!r} is not a list of names")
         return tuple(value)
 
-    def has(self, section, key):
-        return key in self.values.get(section, {})
-
     def text(self, section, key):
         value = self.um(section, key)
         if not isinstance(value, str):
