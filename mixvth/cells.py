@@ -1,9 +1,9 @@
 import json
 import re
-import tomllib
 from pathlib import Path
 
 from mixvth.errors import BuildError
+from mixvth.files import read_toml
 
 KINDS = ("logic", "tap", "fill")
 KEYS = ("libraries", "kind", "ports", "inputs", "outputs", "function", "three_state", "spacer", "sites", "about")
@@ -211,10 +211,5 @@ def _entry(path, cell, entry):
 
 def load(path):
     path = Path(path)
-    try:
-        raw = tomllib.loads(path.read_text())
-    except FileNotFoundError:
-        raise BuildError(f"{path}: cell table not found") from None
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise BuildError(f"{path}: cell table does not parse: {error}") from None
+    raw = read_toml(path, "cell table")
     return {cell: _entry(path, cell, entry) for cell, entry in raw.items()}

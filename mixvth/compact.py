@@ -89,9 +89,9 @@ class RuleValues:
 
     def __init__(self, rules):
         self.rules = rules
+        if isinstance(rules.grid, bool) or not isinstance(rules.grid, (int, float)) or to_nm(rules.grid) <= 0:
+            raise BuildError(f"the rule table's grid {rules.grid!r} um is not a positive length")
         self.grid = to_nm(rules.grid)
-        if self.grid <= 0:
-            raise BuildError(f"the rule table's grid {rules.grid!r} um is not positive")
         value = self.nm
 
         self.poly_width = value("poly.1a")

@@ -1,10 +1,10 @@
 import re
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 from mixvth import cells as cell_table
 from mixvth.errors import BuildError
+from mixvth.files import read_toml
 from mixvth.template import Frame, load_frame
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -46,10 +46,7 @@ def template_of(name, root):
     """The one template whose [row] libraries lists the library."""
     found = []
     for path in sorted((root / "templates").glob("*.toml")):
-        try:
-            raw = tomllib.loads(path.read_text())
-        except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-            raise BuildError(f"{path}: template does not parse: {error}") from None
+        raw = read_toml(path, "template")
         libraries = raw.get("row", {}).get("libraries", []) if isinstance(raw.get("row"), dict) else []
         if isinstance(libraries, list) and name in libraries:
             found.append(path)

@@ -1,10 +1,10 @@
 import math
 import re
-import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from mixvth.errors import BuildError
+from mixvth.files import read_toml
 
 LEVELS = ("gnd", "via_n", "n0", "n1", "low", "mid", "between", "high", "p0", "p1", "p2", "via_p", "pwr")
 TRACK = re.compile(r"t(\d+)$")
@@ -124,12 +124,7 @@ def _section(path, raw, name):
 
 def load(path):
     path = Path(path)
-    try:
-        raw = tomllib.loads(path.read_text())
-    except FileNotFoundError:
-        raise BuildError(f"{path}: stick not found") from None
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise BuildError(f"{path}: stick does not parse: {error}") from None
+    raw = read_toml(path, "stick")
 
     known = {"n", "p", "contact", "rows", "li1", "met1", "poly", "pin"}
     for key in raw:

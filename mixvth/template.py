@@ -1,11 +1,11 @@
 import ast
 import math
 import re
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 from mixvth.errors import BuildError
+from mixvth.files import read_toml
 
 RULE_REFERENCE = re.compile(r"\{([^{}]+)\}")
 NM_PER_UM = 1000
@@ -107,12 +107,7 @@ class Template:
 
 def load(path, rules):
     path = Path(path)
-    try:
-        raw = tomllib.loads(path.read_text())
-    except FileNotFoundError:
-        raise BuildError(f"{path}: template not found") from None
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise BuildError(f"{path}: template does not parse: {error}") from None
+    raw = read_toml(path, "template")
 
     values = {}
     for section, items in raw.items():

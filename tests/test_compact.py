@@ -1,6 +1,7 @@
 import pytest
 
-from mixvth.compact import ConstraintGraph
+from mixvth.compact import ConstraintGraph, RuleValues
+from mixvth.rules import RuleTable
 from mixvth.errors import BuildError
 
 
@@ -114,3 +115,18 @@ def test_unreached_variables_are_named():
 
 def test_empty_graph_places_only_the_origin():
     assert ConstraintGraph().solve() == {"origin": 0}
+
+
+# RULE VALUES
+
+@pytest.mark.parametrize("grid", [None, 0.0, -0.005, True], ids=["missing", "zero", "negative", "boolean"])
+def test_rule_values_need_a_positive_grid(grid):
+    with pytest.raises(BuildError, match="grid .* is not a positive length"):
+        RuleValues(RuleTable(grid=grid))
+
+
+def test_halves_round_up_to_the_grid(kit_values):
+    # 5 nm grid: half of 0.17 um is 0.085 um, half of 0.175 um rounds up to 0.09 um
+    assert kit_values.half(170) == 85
+    assert kit_values.half(175) == 90
+    assert kit_values.snap(171) == 175
