@@ -9,7 +9,7 @@ LIBRARIES = mv272
 # The rule table is remade when its reader or either kit file changes.
 KIT_FILES := $(shell $(PYTHON3) -m mixvth.cli kit)
 
-.PHONY: all env rules gds lef verilog views update-views summary test signoff check clean
+.PHONY: all env rules gds lef extract liberty verilog views update-views summary test test-built test-corner signoff check clean
 
 # MAIN JOB
 all: env
@@ -35,15 +35,23 @@ gds: rules
 lef: gds
 	$(MIXVTH) views lef --lib $(LIB) --build $(BUILD)
 
-verilog: rules
+# Liberty is characterised on the netlists that signoff extract writes.
+extract: lef
+	signoff extract signoff/$(LIB).toml
+
+liberty: extract
+	@tools/stage "characterisation $(LIB)" $(MIXVTH) characterise --lib $(LIB) --build $(BUILD)
+
+verilog: liberty
 	$(MIXVTH) views verilog --lib $(LIB) --build $(BUILD)
 
 views: lef verilog
 
 # Committed views are copies of the built ones; signoff's rebuilt check holds them equal.
 update-views: views
-	mkdir -p lef/$(LIB) cells/verilog/$(LIB)
+	mkdir -p lef/$(LIB) lib/$(LIB) cells/verilog/$(LIB)
 	cp $(BUILD)/$(LIB)/lef/*.lef lef/$(LIB)/
+	cp $(BUILD)/$(LIB)/lib/*.lib lib/$(LIB)/
 	cp $(BUILD)/$(LIB)/verilog/*.v cells/verilog/$(LIB)/
 
 summary: rules
@@ -51,7 +59,15 @@ summary: rules
 
 # TESTS AND SIGN-OFF
 test: env
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -m "not built" tests
+
+# The corner run alone, which the planted fault hot_run_at_27C must break.
+test-corner: env
+	$(PYTHON) -m pytest -q tests/test_corner_run.py
+
+# Tests that compare built netlists and views with a second simulation.
+test-built: env
+	$(PYTHON) -m pytest -q -m built tests
 
 signoff:
 	@for lib in $(LIBRARIES); do signoff run signoff/$$lib.toml || exit 1; done
@@ -60,6 +76,7 @@ signoff:
 check: env
 	@tools/stage "unit tests" $(MAKE) --no-print-directory test
 	@tools/stage "generation and views" $(MAKE) --no-print-directory all
+	@tools/stage "tests of the built library" $(MAKE) --no-print-directory test-built
 	@echo "signoff/pending:"
 	@cat signoff/pending
 	@$(MAKE) --no-print-directory signoff

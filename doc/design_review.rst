@@ -69,7 +69,7 @@ These are the findings of the design review of the architecture. Each row gives 
      - mv272b adds Liberty at two corners, a third block and a third signoff run, about 17 min more. Loading the models costs 5.6 s to 7.1 s per ngspice session, and 13 cells need about 1,600 transients per corner on a 7 by 7 grid.
      - medium
      - One ngspice session per cell and process loops over the temperatures inside, with a fixed maximum time step. The grid is 7 by 7 for mv12t and 5 by 5 for mv272 and mv272b. The budget table counts all three libraries, and CI prints the measured stage times.
-     - Not built yet: ``mixvth.characterise`` and the mv272b library, and with them the stage-time table that CI prints.
+     - ``mixvth.characterise`` runs one session per cell and process with a 2 ps maximum step, and ``make check`` prints each session's time and the stage times. Not built yet: the mv272b library and the stage-time table that CI prints as one table.
    * - R10
      - A uic precharge misreads the drift.
      - A 20 fF load precharged with ``.ic`` and ``uic`` reads 44.7 mV where a start from the operating point reads 3.1 mV at tt 125 C.
@@ -156,14 +156,16 @@ Antenna figures in the LEF
 State of the build
 ------------------
 
-The first slice (issue 2) and its repairs (issue 8) built these parts, and nothing else.
+The first slice (issue 2), its repairs (issue 8) and the characterisation of the source cells (issue 3) built these parts, and nothing else.
 
 - The rule table, ``mixvth.rules``.
 - The templates ``templates/row272.toml`` and ``templates/track12.toml``.
 - The library record ``mixvth.library``, the row frame in ``mixvth.template``, the constraint solver and rule values in ``mixvth.compact`` and the GDS writer in ``mixvth.layout``.
 - The mv272 generator, ``mixvth.generate``, with sticks in ``cells/sticks/`` for INV_1, MUX2_TG, EBUFN_2, AND2_MT, TAP and FILL.
 - The device and net recovery, ``mixvth.recover``, which the LEF writer and the unit tests use.
-- The LEF and Verilog views of these six cells.
-- ``signoff run signoff/mv272.toml`` in CI, with the checks drc, abutment, lvs, pex, lef, original, logic, rebuilt and faults on the six cells, and one planted fault.
+- The LEF views of these six cells.
+- The characteriser ``mixvth.characterise``, the Liberty of mv272 at tt_027C_1v80 and ss_125C_1v60, and Verilog views with ``specify`` delays from the first (``doc/characterisation.md``).
+- Testbenches of TAP and FILL in place of logic and arcs (``doc/benches.md``). The TAP n-well tie misses its row until issue 9 gives it a second licon.
+- ``signoff run signoff/mv272.toml`` in CI, with the checks drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, spec, rebuilt and faults on the six cells, and two planted faults, ebufn2_enable_cut and hot_run_at_27C.
 
-Liberty and characterisation, the routed blocks, the mv12t and mv272b libraries, the retargeter steps remap, stretch, compact and implants, the spec rows and their testbenches, the other planted faults, ``make ff``, the hold test and the power-switch cells are not built.
+The routed blocks, the mv12t and mv272b libraries, the retargeter steps remap, stretch, compact and implants, the spec rows of mv12t and their testbenches, the other planted faults, ``make ff``, the hold test and the power-switch cells are not built.

@@ -6,7 +6,7 @@ from mixvth.errors import BuildError
 from mixvth.files import read_toml
 
 KINDS = ("logic", "tap", "fill")
-KEYS = ("libraries", "kind", "ports", "inputs", "outputs", "function", "three_state", "spacer", "sites", "about")
+KEYS = ("libraries", "kind", "ports", "inputs", "outputs", "function", "three_state", "spacer", "sites", "drive", "about")
 POWER = ("VPB", "VPWR")
 GROUND = ("VGND", "VNB")
 SUPPLIES = GROUND + POWER
@@ -47,7 +47,7 @@ class _Expression:
             position = match.end()
 
     def parse(self):
-        self.either()
+        self.tree = self.either()
         if self.position != len(self.tokens):
             raise _Garbled
         return self.names
@@ -63,40 +63,57 @@ class _Expression:
         return token
 
     def either(self):
-        self.exclusive()
+        terms = [self.exclusive()]
         while self.peek() == "|":
             self.take()
-            self.exclusive()
+            terms.append(self.exclusive())
+        return terms[0] if len(terms) == 1 else lambda levels: any(term(levels) for term in terms)
 
     def exclusive(self):
-        self.both()
+        terms = [self.both()]
         while self.peek() == "^":
             self.take()
-            self.both()
+            terms.append(self.both())
+        return terms[0] if len(terms) == 1 else lambda levels: sum(term(levels) for term in terms) % 2 == 1
 
     def both(self):
-        self.unary()
+        terms = [self.unary()]
         while self.peek() == "&":
             self.take()
-            self.unary()
+            terms.append(self.unary())
+        return terms[0] if len(terms) == 1 else lambda levels: all(term(levels) for term in terms)
 
     def unary(self):
         if self.peek() in ("!", "~"):
             self.take()
-            self.unary()
-        else:
-            self.primary()
+            inner = self.unary()
+            return lambda levels: not inner(levels)
+        return self.primary()
 
     def primary(self):
         token = self.take()
         if token == "(":
-            self.either()
+            inner = self.either()
             if self.take() != ")":
                 raise _Garbled
-        elif NAME.fullmatch(token):
+            return inner
+        if NAME.fullmatch(token):
             self.names.append(token)
-        else:
-            raise _Garbled
+            return lambda levels: bool(levels[token])
+        raise _Garbled
+
+
+def evaluate(expression, levels):
+    """The value, True or False, of a cell-table expression at the given input levels."""
+    parsed = _Expression(expression)
+    try:
+        parsed.parse()
+    except _Garbled:
+        raise BuildError(f"expression {_shown(expression)} is garbled") from None
+    missing = [name for name in parsed.names if name not in levels]
+    if missing:
+        raise BuildError(f"expression {_shown(expression)} needs a level for {', '.join(missing)}")
+    return parsed.tree(levels)
 
 
 def _check_expression(path, cell, output, expression, inputs):
@@ -197,8 +214,13 @@ def _entry(path, cell, entry):
             if pin not in spacer:
                 _fail(path, cell, f"spacer must give every input and misses {pin}")
 
+    # Drive strength
+    drive = entry.get("drive", 1)
+    if isinstance(drive, bool) or not isinstance(drive, int) or drive < 1:
+        _fail(path, cell, f"drive must be a positive whole number, not {_shown(drive)}")
+
     # Width in sites
-    result = dict(entry, ports=ports, inputs=inputs, outputs=outputs, function=function)
+    result = dict(entry, ports=ports, inputs=inputs, outputs=outputs, function=function, drive=drive)
     if "sites" in entry or kind == "fill":
         sites = entry.get("sites", 1)
         if isinstance(sites, bool) or not isinstance(sites, int) or sites < 1:

@@ -52,12 +52,29 @@ def run_generate(args):
 
 
 def run_views(args):
-    from mixvth import library, views
+    from mixvth import characterise, liberty, library, views
 
     _clear([folder for folder in library.build_folders(args.lib, args.build) if folder.name == args.kind])
     lib, table, _ = _library(args)
-    written = views.write_views(args.kind, lib, table, cells=args.cells or None)
+    timing = None
+    if args.kind == "verilog":
+        settings = characterise.load_settings(lib)
+        path = lib.folder("lib") / f"{settings.typical}.lib"
+        if not path.exists():
+            raise BuildError(f"{path}: Liberty not found; the specify delays come from it")
+        timing = (liberty.read(path), settings.specify_point)
+    written = views.write_views(args.kind, lib, table, cells=args.cells or None, timing=timing)
     print(f"mixvth views {args.kind}: {len(written)} files in {lib.folder(args.kind)}")
+
+
+def run_characterise(args):
+    from mixvth import characterise
+
+    lib, _, _ = _library(args)
+    _clear([lib.folder("lib"), lib.folder("characterise")])
+    settings = characterise.load_settings(lib)
+    written = characterise.write_libraries(lib, settings, cells=args.cells or None, workers=args.workers)
+    print(f"mixvth characterise: {len(written)} Liberty files in {lib.folder('lib')}")
 
 
 def run_summary(args):
@@ -108,6 +125,14 @@ def parser():
     p.add_argument("--build", default="build")
     p.add_argument("--cells", nargs="+", metavar="CELL")
     p.set_defaults(run=run_views)
+
+    p = steps.add_parser("characterise", help="simulate the extracted cells and write Liberty")
+    p.add_argument("--lib", required=True)
+    p.add_argument("--rules", default="build/rules.json")
+    p.add_argument("--build", default="build")
+    p.add_argument("--cells", nargs="+", metavar="CELL")
+    p.add_argument("--workers", type=int, help="sessions at once (default: the core count)")
+    p.set_defaults(run=run_characterise)
 
     p = steps.add_parser("summary", help="print the size of every built cell")
     p.add_argument("libs", nargs="+")

@@ -9,7 +9,7 @@ from mixvth.template import Frame, load_frame
 
 ROOT = Path(__file__).resolve().parent.parent
 NAME = re.compile(r"[A-Za-z][A-Za-z0-9_]*$")
-VIEWS = ("gds", "lef", "verilog")
+VIEWS = ("gds", "lef", "lib", "verilog")
 
 
 @dataclass(frozen=True)

@@ -1288,14 +1288,27 @@ def _kit_path(path):
     return str(path)
 
 
-def kit_files():
-    """Magic tech file and KLayout deck of the kit under $PDK_ROOT."""
+def _kit_tech(what):
     root = os.environ.get("PDK_ROOT")
     if not root:
-        raise RuleError("PDK_ROOT is not set, so the kit's Magic tech file and KLayout deck cannot be found")
+        raise RuleError(f"PDK_ROOT is not set, so the kit's {what} cannot be found")
     pdk = os.environ.get("PDK") or "sky130A"
-    tech = Path(root) / pdk / "libs.tech"
+    return Path(root) / pdk / "libs.tech", pdk
+
+
+def kit_files():
+    """Magic tech file and KLayout deck of the kit under $PDK_ROOT."""
+    tech, pdk = _kit_tech("Magic tech file and KLayout deck")
     return tech / "magic" / f"{pdk}.tech", tech / "klayout" / "drc" / f"{pdk}_mr.drc"
+
+
+def kit_models():
+    """The kit's combined device models, with every process corner as a .lib section."""
+    tech, _ = _kit_tech("device models")
+    path = tech / "combined" / "sky130.lib.spice"
+    if not path.exists():
+        raise RuleError(f"device models not found: {path}")
+    return path
 
 
 def _read_text(path, what):

@@ -4,6 +4,7 @@ from pathlib import Path
 import pytest
 
 from mixvth import cells
+from mixvth.cells import evaluate
 from mixvth.errors import BuildError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -163,6 +164,9 @@ def test_table_not_in_utf8_names_file(tmp_path):
     ("sites = 1", "sites = 1.5", "FILL", "sites must be a positive whole number, not 1.5"),
     ("sites = 1", "sites = 0", "FILL", "sites must be a positive whole number, not 0"),
     ('about = "ties', 'sites = -2\nabout = "ties', "TAP", "sites must be a positive whole number, not -2"),
+    ('Z = "TE_B" }', 'Z = "TE_B" }\ndrive = 0', "EBUFN", "drive must be a positive whole number, not 0"),
+    ('Z = "TE_B" }', 'Z = "TE_B" }\ndrive = "2"', "EBUFN", 'drive must be a positive whole number, not "2"'),
+    ('Z = "TE_B" }', 'Z = "TE_B" }\ndrive = true', "EBUFN", "drive must be a positive whole number, not true"),
     ("!(A & B)", "!(A & C)", "NAND2", "expression of Y names C, which is no input"),
     ('Z = "TE_B"', 'Z = "TE"', "EBUFN", "expression of Z names TE, which is no input"),
     ('Y = "!(A & B)"', "Y = 1", "NAND2", "expression of Y is garbled: 1"),
@@ -177,7 +181,8 @@ def test_table_not_in_utf8_names_file(tmp_path):
     "three-state-as-string", "three-state-of-non-output", "spacer-as-list", "spacer-of-extra-port",
     "spacer-of-output", "spacer-misses-input", "spacer-misses-first-input", "spacer-level-2",
     "spacer-level-minus-1", "spacer-level-true", "spacer-level-fraction", "sites-as-string", "sites-as-boolean",
-    "sites-as-fraction", "sites-zero", "sites-negative-on-tap", "expression-names-non-input",
+    "sites-as-fraction", "sites-zero", "sites-negative-on-tap", "drive-zero", "drive-as-string",
+    "drive-as-boolean", "expression-names-non-input",
     "enable-names-non-input", "expression-not-a-string", "expression-as-list", "enable-juxtaposed",
 ])
 def test_bad_entry_is_named(tmp_path, old, new, cell, why):
@@ -197,3 +202,21 @@ def test_bad_entry_is_named(tmp_path, old, new, cell, why):
 def test_malformed_expression_is_garbled(tmp_path, expression):
     path = variant('Y = "!(A & B)"', f'Y = "{expression}"', tmp_path)
     fails(path, "NAND2", f'expression of Y is garbled: "{expression}"')
+
+
+# EVALUATION
+
+@pytest.mark.parametrize("expression, levels, value", [
+    ("(A0 & !S) | (A1 & S)", {"A0": 1, "A1": 0, "S": 0}, True),
+    ("(A0 & !S) | (A1 & S)", {"A0": 1, "A1": 0, "S": 1}, False),
+    ("A ^ B & C", {"A": 1, "B": 1, "C": 0}, True),
+    ("A | B ^ C", {"A": 0, "B": 1, "C": 1}, False),
+    ("~A", {"A": 0}, True),
+])
+def test_expression_value_binds_and_before_xor_before_or(expression, levels, value):
+    assert evaluate(expression, levels) is value
+
+
+def test_expression_without_a_level_for_a_name_fails():
+    with pytest.raises(BuildError, match="needs a level for B"):
+        evaluate("A & B", {"A": 1})

@@ -1,0 +1,265 @@
+import pytest
+
+from mixvth import arcs, characterise, liberty_writer
+from mixvth.cells import load as load_cells
+from mixvth.errors import BuildError
+from mixvth.library import ROOT
+
+TABLE = load_cells(ROOT / "cells" / "cells.toml")
+SS_125 = characterise.Corner("ss_125C_1v60", "ss", 1.6, 125.0)
+SETTINGS = characterise.Settings((SS_125,), "ss_125C_1v60", (0.01, 0.1), (0.001, 0.01), (0, 0), 2.0)
+
+
+def log_of(**values):
+    lines = ["Doing analysis at TEMP = 125.000000 and TNOM = 27.000000"]
+    lines += [f"{name}             =  {value} from=  0.000000e+00 to=  1.0e-09" for name, value in values.items()]
+    return "\n".join(lines) + "\n"
+
+
+EXPECTED = {"c0j0_t": ("temp", 125.0), "c0j0_v": ("vdd", 1.6), "c0j0e0_d": ("value", None)}
+GOOD = {"c0j0_t": "1.250000e+02", "c0j0_v": "1.600000e+00", "c0j0e0_d": "5.153019e-11"}
+
+
+# LOG READER
+
+def test_log_at_the_corner_passes():
+    values = characterise.read_log(log_of(**GOOD), EXPECTED, "case.log")
+    assert values == {"c0j0_t": 125.0, "c0j0_v": 1.6, "c0j0e0_d": 5.153019e-11}
+
+
+def test_hot_corner_simulated_at_27C_fails():
+    with pytest.raises(BuildError, match="simulated at 27 C, not the corner's 125 C"):
+        characterise.read_log(log_of(**dict(GOOD, c0j0_t="2.700000e+01")), EXPECTED, "case.log")
+
+
+@pytest.mark.parametrize("shown, passes", [("125.009", True), ("125.011", False), ("124.989", False)])
+def test_temperature_just_inside_and_past_the_tolerance(shown, passes):
+    log = log_of(**dict(GOOD, c0j0_t=shown))
+    if passes:
+        characterise.read_log(log, EXPECTED, "case.log")
+    else:
+        with pytest.raises(BuildError, match="not the corner's 125 C"):
+            characterise.read_log(log, EXPECTED, "case.log")
+
+
+@pytest.mark.parametrize("shown, passes", [("1.6009", True), ("1.6011", False), ("1.8", False)])
+def test_supply_just_inside_and_past_the_tolerance(shown, passes):
+    log = log_of(**dict(GOOD, c0j0_v=shown))
+    if passes:
+        characterise.read_log(log, EXPECTED, "case.log")
+    else:
+        with pytest.raises(BuildError, match="not the corner's 1.6 V"):
+            characterise.read_log(log, EXPECTED, "case.log")
+
+
+def test_missing_measurement_fails():
+    values = dict(GOOD)
+    del values["c0j0e0_d"]
+    with pytest.raises(BuildError, match="measurement c0j0e0_d is missing"):
+        characterise.read_log(log_of(**values), EXPECTED, "case.log")
+
+
+def test_ngspice_error_line_fails():
+    log = log_of(**GOOD) + "Error: measure  c0j0e1_d  trig(TRIG) : out of interval\n"
+    with pytest.raises(BuildError, match=r"case.log:5: ngspice error"):
+        characterise.read_log(log, EXPECTED, "case.log")
+
+
+@pytest.mark.parametrize("text", ["", "\n  \n"])
+def test_empty_log_fails(text):
+    with pytest.raises(BuildError, match="the log is empty"):
+        characterise.read_log(text, EXPECTED, "case.log")
+
+
+@pytest.mark.parametrize("shown", ["5.1e-1x", "nan", "inf", "-"])
+def test_garbled_number_fails(shown):
+    with pytest.raises(BuildError, match=r"c0j0e0_d = .* is no number"):
+        characterise.read_log(log_of(**dict(GOOD, c0j0e0_d=shown)), EXPECTED, "case.log")
+
+
+def test_figure_printed_twice_fails():
+    log = log_of(**GOOD) + "c0j0e0_d = 6.0e-11\n"
+    with pytest.raises(BuildError, match="c0j0e0_d is printed twice"):
+        characterise.read_log(log, EXPECTED, "case.log")
+
+
+# ARC PLAN
+
+def test_inverter_has_one_negative_arc():
+    (arc,) = arcs.plan(TABLE["INV_1"])
+    assert (arc.pin, arc.output, arc.kind, arc.sense, arc.when) == ("A", "Y", "combinational", "negative_unate", None)
+
+
+def test_mux_select_arcs_split_by_data_levels():
+    select = [arc for arc in arcs.plan(TABLE["MUX2_TG"]) if arc.pin == "S"]
+    assert {(arc.when, arc.sense) for arc in select} == {("!A0&A1", "positive_unate"), ("A0&!A1", "negative_unate")}
+    data = [arc for arc in arcs.plan(TABLE["MUX2_TG"]) if arc.pin == "A0"]
+    assert len(data) == 1 and data[0].when is None and len(data[0].sides) == 2
+
+
+def test_three_state_arcs_of_the_enable_pin():
+    found = {(arc.pin, arc.kind, arc.sense) for arc in arcs.plan(TABLE["EBUFN_2"])}
+    assert found == {
+        ("A", "combinational", "positive_unate"),
+        ("TE_B", "three_state_enable", "negative_unate"),
+        ("TE_B", "three_state_disable", "positive_unate"),
+    }
+
+
+def test_enabled_output_starts_at_the_other_rail():
+    entry = TABLE["EBUFN_2"]
+    enables = 0
+    for run in arcs.runs(entry, arcs.plan(entry)):
+        levels = run.levels()
+        held = None
+        for event in run.events:
+            if not levels["TE_B"]:
+                held = int(arcs.evaluate(entry["function"]["Z"], levels))
+            if event.arc is not None and event.arc.kind == arcs.ENABLE:
+                assert held == (0 if event.edge == "rise" else 1)
+                enables += 1
+            levels[event.pin] = event.level
+    assert enables == 2
+
+
+def test_slowest_picks_the_greatest_delay_in_either_order():
+    fast, slow = (0.10, 0.05, 1.0, "fast"), (0.12, 0.04, 0.5, "slow")
+    assert arcs.slowest([fast, slow])[3] == "slow"
+    assert arcs.slowest([slow, fast])[3] == "slow"
+
+
+def test_slowest_of_nothing_fails():
+    with pytest.raises(BuildError, match="no side state"):
+        arcs.slowest([])
+
+
+# FIGURES
+
+def deck_of(cell):
+    entry = TABLE[cell]
+    deck = characterise.Deck(f"mv272__{cell}", "case.spice", entry, "ss", (SS_125,), SETTINGS, SETTINGS.loads)
+    for corner_index, corner in enumerate(deck.corners):
+        for job_index, job in enumerate(deck.jobs):
+            deck._job(corner_index, corner, job_index, job)
+    return deck
+
+
+def filled(deck, delay_of=None):
+    """Every expected figure, each delay from delay_of(job, event) where given."""
+    values = {}
+    for job_index, job in enumerate(deck.jobs):
+        for name in deck.expected:
+            if not name.startswith(f"c0j{job_index}") or name[len(f"c0j{job_index}")] not in "e_":
+                continue
+            values[name] = {"q": -1e-14, "w": 0.0, "p": -1.6e-15, "d": 1e-10, "s": 5e-11, "i": -1e-12, "b": 0.0,
+                            "t": 125.0, "v": 1.6}[name[-1]]
+            if name.endswith("_d") and delay_of:
+                event = int(name[len(f"c0j{job_index}e"):-2])
+                values[name] = delay_of(job, job.run.events[event])
+    return values
+
+
+@pytest.mark.parametrize("slow_level", [0, 1])
+def test_table_takes_the_slowest_side_state_in_either_order(slow_level):
+    deck = deck_of("MUX2_TG")
+
+    def delay_of(job, event):
+        return 2e-10 if job.run.levels()["A1"] == slow_level else 1e-10
+
+    result = characterise.figures(deck, filled(deck, delay_of), 0)
+    index = next(i for i, arc in enumerate(deck.arcs) if arc.pin == "A0")
+    assert result.tables[(index, "rise")]["delay"][1][1] == pytest.approx(0.2)
+
+
+@pytest.mark.parametrize("greater_level", [0, 1])
+def test_energy_takes_the_greatest_side_state_in_either_order(greater_level):
+    deck = deck_of("MUX2_TG")
+    values = filled(deck)
+    for job_index, job in enumerate(deck.jobs):
+        if job.kind == "timing" and job.run.levels().get("A1") == greater_level and job.run.events[0].pin == "A0":
+            for event_index in range(len(job.run.events)):
+                values[characterise.name_of(0, job_index, event_index, "q")] = -3e-14
+    result = characterise.figures(deck, values, 0)
+    index = next(i for i, arc in enumerate(deck.arcs) if arc.pin == "A0")
+    fall = result.tables[(index, "fall")]["energy"][1][1]
+    slew, load = SETTINGS.slews[1], SETTINGS.loads[1]
+    period = (slew / 0.6 + characterise.SETTLE_NS + characterise.SETTLE_NS_PER_PF * load) * 1e-9
+    assert fall == pytest.approx((1.6 * 3e-14 - 1.6e-12 * period) * 1e12)
+
+
+def test_energy_by_hand_less_leakage_and_load():
+    deck = deck_of("INV_1")
+    result = characterise.figures(deck, filled(deck), 0)
+    # Supply charge 10 fC at 1.6 V, leakage 1 pA at 1.6 V over the period, and on the
+    # rising output the load's C V^2.
+    slew, load = SETTINGS.slews[1], SETTINGS.loads[1]
+    period = (slew / 0.6 + characterise.SETTLE_NS + characterise.SETTLE_NS_PER_PF * load) * 1e-9
+    base = 1.6 * 1e-14 - 1.6e-12 * period
+    rise = result.tables[(0, "rise")]["energy"][1][1]
+    fall = result.tables[(0, "fall")]["energy"][1][1]
+    assert fall == pytest.approx(base * 1e12)
+    assert rise == pytest.approx((base - load * 1e-12 * 1.6 ** 2) * 1e12)
+
+
+def test_pin_capacitance_is_charge_over_swing():
+    deck = deck_of("INV_1")
+    result = characterise.figures(deck, filled(deck), 0)
+    # The rising edge draws 1.6 fC from the source at 1.6 V; the falling one gives it back.
+    assert result.capacitance["A"]["rise"] == pytest.approx(0.001)
+    assert result.capacitance["A"]["fall"] == pytest.approx(-0.001)
+
+
+def test_leakage_is_supply_power_in_nanowatts():
+    deck = deck_of("INV_1")
+    result = characterise.figures(deck, filled(deck), 0)
+    assert result.leakage[(("A", 0),)] == pytest.approx(1.6e-3)
+
+
+# LIBERTY WRITER
+
+def test_unmeasured_grid_point_is_refused():
+    deck = deck_of("INV_1")
+    result = characterise.figures(deck, filled(deck), 0)
+    result.tables[(0, "rise")]["delay"][0][1] = None
+    with pytest.raises(BuildError, match="grid point that was not measured"):
+        liberty_writer.library_text("case", SS_125, SETTINGS.slews, [result], {"mv272__INV_1": 1.0}, "case")
+
+
+def test_cell_without_area_is_refused():
+    deck = deck_of("INV_1")
+    result = characterise.figures(deck, filled(deck), 0)
+    with pytest.raises(BuildError, match="no area"):
+        liberty_writer.library_text("case", SS_125, SETTINGS.slews, [result], {}, "case")
+
+
+# SETTINGS
+
+def test_area_from_the_lef_size(tmp_path):
+    lef = tmp_path / "cell.lef"
+    lef.write_text("MACRO cell\n  SIZE 1.380 BY 2.720 ;\nEND cell\n")
+    assert characterise.area_of(lef) == pytest.approx(3.7536)
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "LEF not found"),
+    ("MACRO cell\nEND cell\n", "has no SIZE"),
+    ("MACRO cell\n  SIZE 1.38x BY 2.72 ;\n", "is no pair of numbers"),
+])
+def test_missing_or_garbled_lef_fails(tmp_path, text, message):
+    lef = tmp_path / "cell.lef"
+    if text is not None:
+        lef.write_text(text)
+    with pytest.raises(BuildError, match=message):
+        characterise.area_of(lef)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "has no \\[\\[corner\\]\\]"),
+    ('[[corner]]\nname = "tt"\nprocess = "tt"\nvdd = 1.8\n', "lacks a name, process, vdd or temp"),
+    ('[[corner]]\nname = "tt"\nprocess = "tt"\nvdd = "high"\ntemp = 27\n', "lacks a name, process, vdd or temp"),
+])
+def test_missing_or_garbled_corners_fail(tmp_path, text, message):
+    path = tmp_path / "case.limits.toml"
+    path.write_text(text)
+    with pytest.raises(BuildError, match=message):
+        characterise.load_corners(path)

@@ -5,26 +5,28 @@ that moves them from 2.72 um rows into a 12-track, 4.08 um template while giving
 each transistor a threshold type from its state in the spacer phase.
 
 Today the repository builds the source library mv272 (INV_1, AND2_MT, MUX2_TG,
-EBUFN_2, TAP and FILL) up to its LEF and Verilog views, and the retargeter,
-characterisation, the mv12t and mv272b libraries and the routed blocks are planned
-in `../shared/architecture.md` and listed in `signoff/pending`.
+EBUFN_2, TAP and FILL) up to its LEF, Liberty and Verilog views. The retargeter,
+the mv12t and mv272b libraries and the routed blocks are planned in
+`../shared/architecture.md` and listed in `signoff/pending`.
 
-`doc/generator.md` describes the source cell generator, and `doc/design_review.rst`
-lists the review findings with their fixes and tests.
+`doc/generator.md` describes the source cell generator, `doc/characterisation.md`
+the Liberty and how it is measured, and `doc/benches.md` the testbenches that
+stand in for the logic of TAP and FILL. `doc/design_review.rst` lists the review
+findings with their fixes and tests.
 
 ## Commands
 
 | command | what it does |
 | --- | --- |
-| `make` | the main job: rule table, cell layouts, LEF and Verilog views, and a summary of cell sizes |
-| `make check` | the tests: unit tests, the main job, the pending list, and `signoff run` on every library |
+| `make` | the main job: rule table, cell layouts, LEF, extraction, characterisation into Liberty, Verilog views, and a summary of cell sizes |
+| `make check` | the tests: unit tests, the main job, the tests that need the built library, the pending list, and `signoff run` on every library |
 
 Both commands set up their Python environment in `.venv` on first use, with
 pytest and the package installed over the system's Python. `make clean` removes
 `build/` and keeps `.venv`.
 
 `make gds LIB=mv272` stops at the layouts. `make update-views` copies freshly
-built LEF and Verilog over the committed ones. A library's template is the one in
+built LEF, Liberty and Verilog over the committed ones. A library's template is the one in
 `templates/` whose `[row] libraries` names it, and its cells are those that
 `cells/cells.toml` lists for it.
 
@@ -36,7 +38,8 @@ built LEF and Verilog over the committed ones. A library's template is the one i
 | Python 3.11 with `venv` and the `klayout` module | the `mixvth` package and its tests |
 | GNU Make, Git | the build and CI |
 | Icarus Verilog (`iverilog`) | the unit test that compiles the Verilog views |
-| Magic, Netgen, ngspice, KLayout | `signoff run` |
+| ngspice | characterisation, and the unit tests that simulate |
+| Magic, Netgen, KLayout | `signoff run`, and `signoff extract`, which writes the netlists that we characterise |
 | the sky130A kit under `$PDK_ROOT` | the rule table and every check |
 
 `.ci/run` installs Make, Git and Icarus Verilog where they are missing, and runs

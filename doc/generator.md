@@ -93,3 +93,20 @@ its rails, wells and implants, the power labels and the TAP. The LEF writer extr
 of each signal net as its pin, other metal as obstruction, and the antenna areas
 of each signal pin. The Verilog writer takes the function and three-state
 expression of each cell from `cells/cells.toml`.
+
+Given a Liberty cell read by `mixvth.liberty` and a table point (slew index,
+load index, counted from 0), the Verilog writer adds a `specify` block. Each
+delay is the table entry at that point in ns.
+
+| Liberty arc | module path |
+| --- | --- |
+| combinational | `(A => Y) = (cell_rise, cell_fall);` |
+| combinational with `when` | the same path after `if (COND)`, with the condition in Verilog operators |
+| three_state_enable and three_state_disable from one pin | `(TE_B => Z) = (t01, t10, t0z, tz1, t1z, tz0);` |
+
+In the six-delay path, tz1 and tz0 are the enable arc's cell_rise and cell_fall,
+and t0z and t1z the disable arc's. t01 and t10 repeat tz1 and tz0. The
+`timescale` precision is the coarsest that holds every delay of the cell, from
+1 ps down to 1 fs, and finer digits are rounded to 1 fs. A cell without outputs
+gets no `specify` block. A function or enable pin without its arc, a missing
+delay table and a negative delay at the point stop the build.
