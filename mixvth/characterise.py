@@ -559,7 +559,7 @@ def characterise(library, settings, cells=None, workers=None, report=print):
     """Figures of every cell at every corner, from a pool of single-threaded sessions."""
     sessions = sessions_of(library, settings, cells)
     sessions.sort(key=lambda session: -len(session.deck.jobs))
-    workers = workers or os.cpu_count() or 1
+    workers = workers or len(os.sched_getaffinity(0))
     found = {}
     with ThreadPoolExecutor(max_workers=workers) as pool:
         futures = [(session, pool.submit(run_session, session)) for session in sessions]

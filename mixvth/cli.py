@@ -131,7 +131,7 @@ def parser():
     p.add_argument("--rules", default="build/rules.json")
     p.add_argument("--build", default="build")
     p.add_argument("--cells", nargs="+", metavar="CELL")
-    p.add_argument("--workers", type=int, help="sessions at once (default: the core count)")
+    p.add_argument("--workers", type=int, help="sessions at once (default: the cores this process may use)")
     p.set_defaults(run=run_characterise)
 
     p = steps.add_parser("summary", help="print the size of every built cell")
