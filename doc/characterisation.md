@@ -1,0 +1,120 @@
+# Characterisation
+
+We write the Liberty of each library from our own ngspice runs on the netlists
+that `signoff extract` writes to `build/extracted/`. signoff's arcs check
+simulates the same netlists again, so a figure that we measured differently
+from it shows up there.
+
+## Sessions
+
+`mixvth characterise --lib LIB` runs one ngspice session for each cell and
+process. A session loads the kit's combined models once, at the process's
+section of `libs.tech/combined/sky130.lib.spice`, and loops over the corners of
+that process with `option temp` and the supply sources. Each session runs with
+one thread in its own folder, `build/LIB/characterise/CELL__PROCESS/`, which
+keeps the deck and the log. A pool runs as many sessions as there are cores.
+Each session prints its cell, process, run count and time.
+
+The corners are the `[[corner]]` entries of `signoff/LIB.limits.toml`. The
+grid, the maximum time step and the table point of the Verilog delays are in the
+`[characterise]` section of the library's template.
+
+| setting | row272 (mv272, mv272b) |
+| --- | --- |
+| input slews, 20 % to 80 % of a straight ramp | 0.01, 0.04, 0.15, 0.5, 1.5 ns |
+| output loads at drive 1 | 0.5, 2, 6.5, 20, 60 fF |
+| maximum time step | 2 ps |
+| specify point (slew index, load index) | (1, 1) |
+| corner of the specify delays | tt_027C_1v80 |
+
+The loads are multiplied by the cell's `drive` in `cells/cells.toml`, which is 2
+for EBUFN_2 and 1 elsewhere.
+
+## Measurements
+
+Every transient starts from an operating point. Each input edge is a straight
+ramp over the slew divided by 0.6, followed by 1 ns plus 60 ns/pF of load to
+settle, and every edge of a run is measured in its own window.
+
+| figure | how we measure it |
+| --- | --- |
+| delay | input at 50 % of the supply to output at 50 % |
+| transition | output from 20 % to 80 % of the supply, or back |
+| arc with several side states | each side state in a run of its own, and the table takes the slowest at each grid point, with the transition of that run |
+| three-state enable | the output is driven to the other rail, disabled, its data set, and enabled again |
+| three-state disable | a 10 kohm pull to the other rail switches on as the enable pin crosses 50 %, and the delay runs to the output moving 10 % of the supply |
+| input capacitance | charge from the input source over one rise or fall, with the other inputs at their spacer levels, over the supply |
+| three-state output capacitance | the output disabled and driven through 1 kohm over one rise and fall, charge over the supply |
+| leakage | supply power from VPWR and VPB at the operating point of every input vector |
+| energy of an output edge | supply energy in the edge's window, less the leakage of the new state over the window, less C V² of the load where the output rises |
+| energy of an input pin | the same, with the other inputs where the pin moves no output |
+
+The Liberty takes the greatest energy over the side states of an arc. A disable
+edge is timed under the pull, so its energy comes from the disable at the start
+of the enable run, where no pull is on. The energy of an enable pin is written
+by data level: with the data at 1, rise_power is the enable to 1 and fall_power
+the disable from 1.
+
+A disabled output has no transition of its own. The disable arcs carry a scalar
+transition of 0, as OpenSTA wants one. signoff does not simulate disable arcs,
+so `tests/test_built.py` compares one delay of each edge of EBUFN_2 with a
+second deck that closes a switch into the same pull.
+
+## Log reading
+
+Every transient prints the temperature that ngspice itself sees (a behavioural
+source of `temper`) and the VPWR supply, and every operating point prints both
+too. The log reader fails the session, and the build stops, on any of these.
+
+- a log that is empty
+- a line with the word error, which ngspice prints for a failed measurement
+- an expected figure that is missing, printed twice or not a number
+- a temperature more than 0.01 C from the corner's
+- a supply more than 1 mV from the corner's
+
+The planted fault `hot_run_at_27C` makes the deck simulate every corner above
+100 C at 27 C. `tests/test_corner_run.py` runs a session at ss_125C_1v60 on a
+hand-written inverter, and the reader stops it, which signoff's faults check
+confirms.
+
+## Liberty and Verilog
+
+The Liberty has 50 % delay thresholds, 20 % and 80 % slew thresholds and no
+driver waveform, which is the straight ramp. Each timing group is one arc of the
+function: a `when` appears only where the side states of an arc differ in sense,
+as for the select of MUX2_TG. The area comes from the LEF `SIZE`.
+`make update-views` copies `build/LIB/lib/*.lib` to `lib/LIB/`, and signoff's
+rebuilt check holds the two within 1 %.
+
+The Verilog views take their `specify` delays from the tt_027C_1v80 Liberty at
+the specify point. `doc/generator.md` gives the module paths.
+
+## Checks of the figures
+
+| figure | compared with |
+| --- | --- |
+| delays, transitions, capacitances, leakage and energy | signoff's arcs check, which simulates them again |
+| delay of INV_1 at one grid point, both edges | a second deck with a pulse source and ngspice's own step control, within 3 % (`tests/test_built.py`) |
+| disable delay of EBUFN_2, both edges | a second deck with a switch and resistor, within 5 % or 2 ps |
+| specify delays of INV_1 | the Liberty entries at the specify point, read with regular expressions |
+| energy, capacitance and leakage arithmetic | hand values in `tests/test_characterise.py` |
+| slowest side state and greatest energy | unequal values in both orders in `tests/test_characterise.py` |
+
+## Results
+
+These figures are the committed `lib/mv272/tt_027C_1v80.lib`, made by
+`make update-views LIB=mv272` at commit ec9a594. Delays are at the specify
+point, an input slew of 40 ps and a load of 2 fF at drive 1.
+
+| cell | area (um²) | arc | rise (ps) | fall (ps) | input capacitance (fF) | mean leakage (pW) |
+| --- | --- | --- | --- | --- | --- | --- |
+| INV_1 | 3.75 | A to Y | 52.5 | 31.0 | A 2.34 | 4.7 |
+| AND2_MT | 7.51 | A to X | 109.1 | 135.0 | A 1.11, B 1.36 | 12.7 |
+| MUX2_TG | 13.76 | A0 to X | 130.1 | 225.3 | A0 1.60, A1 1.52, S 3.66 | 37.7 |
+| EBUFN_2 | 20.02 | A to Z | 108.8 | 203.9 | A 3.60, TE_B 3.62 | 26.3 |
+
+`taskset -c 0,1 .venv/bin/python -m mixvth.cli characterise --lib mv272` at
+commit 280c50b took 83 s on two cores for the twelve sessions, against a budget
+of 4 minutes. EBUFN_2 (87 runs a corner, 34 s a session) and MUX2_TG (176 runs,
+28 s) take most of it. That run wrote Liberty byte for byte equal to the
+committed files.
