@@ -1,6 +1,4 @@
-import argparse
 import math
-import sys
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -239,43 +237,3 @@ def same_cell(gds, netlist, table, cell=None):
             f"{netlist}: subckt {name} has ports {' '.join(sorted(ports))}, "
             f"and {gds} labels {' '.join(sorted(labels)) or 'none'}"
         )
-
-
-# COMMAND LINE
-
-def run_tap_tie(args):
-    table = rules.load(Path(args.rules))
-    tech = Path(args.tech) if args.tech else rules.kit_files()[0]
-    if args.netlist:
-        same_cell(args.gds, args.netlist, table, cell=args.cell)
-    ties = well_ties(args.gds, table, kit_resistance(tech), cell=args.cell)
-    for tie in ties.values():
-        print(f"{tie.kind}_ohm = {tie.ohm:.1f}")
-
-
-def parser():
-    top = argparse.ArgumentParser(prog="python3 -m mixvth.benches")
-    benches = top.add_subparsers(dest="bench", required=True)
-
-    p = benches.add_parser("tap-tie", help="print the well-tie resistances of a tap cell in ohms")
-    p.add_argument("--gds", required=True)
-    p.add_argument("--cell")
-    p.add_argument("--rules", default="build/rules.json")
-    p.add_argument("--tech", help="Magic tech file (default: the kit's)")
-    p.add_argument("--netlist", help="extracted netlist that must hold the same cell")
-    p.set_defaults(run=run_tap_tie)
-    return top
-
-
-def main(argv=None):
-    args = parser().parse_args(argv)
-    try:
-        args.run(args)
-    except BuildError as error:
-        print(f"mixvth.benches {args.bench}: error: {error}", file=sys.stderr)
-        return 1
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

@@ -77,6 +77,18 @@ def run_characterise(args):
     print(f"mixvth characterise: {len(written)} Liberty files in {lib.folder('lib')}")
 
 
+def run_tap_tie(args):
+    from mixvth import benches, rules
+
+    table = rules.load(Path(args.rules))
+    tech = Path(args.tech) if args.tech else rules.kit_files()[0]
+    if args.netlist:
+        benches.same_cell(args.gds, args.netlist, table, cell=args.cell)
+    ties = benches.well_ties(args.gds, table, benches.kit_resistance(tech), cell=args.cell)
+    for tie in ties.values():
+        print(f"{tie.kind}_ohm = {tie.ohm:.1f}")
+
+
 def run_summary(args):
     import klayout.db as db
 
@@ -133,6 +145,14 @@ def parser():
     p.add_argument("--cells", nargs="+", metavar="CELL")
     p.add_argument("--workers", type=int, help="sessions at once (default: the cores this process may use)")
     p.set_defaults(run=run_characterise)
+
+    p = steps.add_parser("tap-tie", help="print the well-tie resistances of a tap cell in ohms")
+    p.add_argument("--gds", required=True)
+    p.add_argument("--cell")
+    p.add_argument("--rules", default="build/rules.json")
+    p.add_argument("--tech", help="Magic tech file (default: the kit's)")
+    p.add_argument("--netlist", help="extracted netlist that must hold the same cell")
+    p.set_defaults(run=run_tap_tie)
 
     p = steps.add_parser("summary", help="print the size of every built cell")
     p.add_argument("libs", nargs="+")

@@ -5,7 +5,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from mixvth import benches, rules
+from mixvth import benches, cli, rules
 from mixvth.benches import BenchError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -238,12 +238,12 @@ def test_missing_netlist_is_named(kit_table, tmp_path):
 
 def test_command_prints_both_ties(kit_rules_path, kit_table, tmp_path, capsys):
     gds = draw(tmp_path / "tie.gds", kit_table)
-    assert benches.main(["tap-tie", "--gds", str(gds), "--rules", str(kit_rules_path)]) == 0
+    assert cli.main(["tap-tie", "--gds", str(gds), "--rules", str(kit_rules_path)]) == 0
     assert capsys.readouterr().out.splitlines() == ["nwell_ohm = 101.7", "substrate_ohm = 391.0"]
 
 
 def test_command_fails_on_a_missing_gds(kit_rules_path, tmp_path, capsys):
-    status = benches.main(["tap-tie", "--gds", str(tmp_path / "absent.gds"), "--rules", str(kit_rules_path)])
+    status = cli.main(["tap-tie", "--gds", str(tmp_path / "absent.gds"), "--rules", str(kit_rules_path)])
     captured = capsys.readouterr()
     assert status == 1
     assert captured.out == ""
@@ -253,7 +253,7 @@ def test_command_fails_on_a_missing_gds(kit_rules_path, tmp_path, capsys):
 def test_command_fails_on_a_wrong_kit(kit_rules_path, kit_table, tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("PDK", "nokit")
     gds = draw(tmp_path / "tie.gds", kit_table)
-    status = benches.main(["tap-tie", "--gds", str(gds), "--rules", str(kit_rules_path)])
+    status = cli.main(["tap-tie", "--gds", str(gds), "--rules", str(kit_rules_path)])
     captured = capsys.readouterr()
     assert status == 1
     assert captured.out == ""

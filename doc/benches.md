@@ -11,7 +11,7 @@ testbench in its `[[cell]]` entry instead, and the `[[spec]]` rows in
 | --- | --- | --- | --- | --- |
 | `fill_rails` | `benches/fill_rails.sp` | mv272__FILL | `leak_na` | every corner |
 | `tap_rails` | `benches/tap_rails.sp` | mv272__TAP | `leak_na` | every corner |
-| `tap_tie` | `python3 -m mixvth.benches tap-tie` | mv272__TAP | `nwell_ohm`, `substrate_ohm` | none |
+| `tap_tie` | `python3 -m mixvth.cli tap-tie` | mv272__TAP | `nwell_ohm`, `substrate_ohm` | none |
 
 FILL stands on `fill_rails` and TAP on `tap_tie`. The row on `tap_rails` binds
 TAP all the same.
