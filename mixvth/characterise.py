@@ -91,7 +91,7 @@ def load_settings(library):
     loads = _numbers(path, "loads", section["loads"], len(slews))
     point = section["specify_point"]
     if (not isinstance(point, list) or len(point) != 2
-            or not all(isinstance(index, int) and 0 <= index < len(slews) for index in point)):
+            or not all(type(index) is int and 0 <= index < len(slews) for index in point)):
         raise BuildError(f"{path}: [characterise] specify_point must be two grid indices")
     step = section["max_step_ps"]
     if isinstance(step, bool) or not isinstance(step, (int, float)) or step <= 0:
@@ -209,7 +209,6 @@ class Deck:
         self.arcs, self.jobs = jobs_of(entry, len(settings.slews))
         self.netlist = Path(netlist)
         self.expected = {}
-        self.lines = []
 
     def _supply_names(self, corner, prefix):
         self.expected[f"{prefix}_t"] = ("temp", corner.temp)

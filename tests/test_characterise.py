@@ -263,3 +263,61 @@ def test_missing_or_garbled_corners_fail(tmp_path, text, message):
     path.write_text(text)
     with pytest.raises(BuildError, match=message):
         characterise.load_corners(path)
+
+
+# CHARACTERISE SECTION
+
+GOOD_SECTION = '''[characterise]
+typical = "tt_027C_1v80"
+slews = [0.01, 0.1]
+loads = [0.001, 0.01]
+specify_point = [1, 1]
+max_step_ps = 2
+'''
+
+
+def library_with(tmp_path, section):
+    from types import SimpleNamespace
+
+    (tmp_path / "signoff").mkdir(exist_ok=True)
+    (tmp_path / "signoff" / "case.limits.toml").write_text(
+        '[[corner]]\nname = "tt_027C_1v80"\nprocess = "tt"\nvdd = 1.8\ntemp = 27\n')
+    template = tmp_path / "case.toml"
+    template.write_text(section)
+    return SimpleNamespace(frame=SimpleNamespace(path=template), root=tmp_path, name="case")
+
+
+def test_characterise_section_is_read(tmp_path):
+    settings = characterise.load_settings(library_with(tmp_path, GOOD_SECTION))
+    assert settings.slews == (0.01, 0.1) and settings.specify_point == (1, 1)
+    assert settings.corners == (characterise.Corner("tt_027C_1v80", "tt", 1.8, 27.0),)
+
+
+def test_row272_section_and_mv272_corners_are_read():
+    from types import SimpleNamespace
+
+    library = SimpleNamespace(frame=SimpleNamespace(path=ROOT / "templates" / "row272.toml"), root=ROOT, name="mv272")
+    settings = characterise.load_settings(library)
+    assert len(settings.slews) == len(settings.loads) == 5
+    assert [corner.name for corner in settings.corners] == ["tt_027C_1v80", "ss_125C_1v60"]
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("[characterise]", "[elsewhere]", "has no \\[characterise\\] section"),
+    ("max_step_ps = 2\n", "", "has no max_step_ps"),
+    ("slews = [0.01, 0.1]", "slews = [0.1, 0.01]", "slews must rise strictly"),
+    ("slews = [0.01, 0.1]", "slews = [0.01, 0.01]", "slews must rise strictly"),
+    ("slews = [0.01, 0.1]", 'slews = [0.01, "fast"]', "slews must be a list of positive numbers"),
+    ("loads = [0.001, 0.01]", "loads = [0.001, 0.01, 0.1]", "loads has 3 entries, not 2"),
+    ("loads = [0.001, 0.01]", "loads = [0.0, 0.01]", "loads must be a list of positive numbers"),
+    ("specify_point = [1, 1]", "specify_point = [2, 1]", "specify_point must be two grid indices"),
+    ("specify_point = [1, 1]", "specify_point = [1]", "specify_point must be two grid indices"),
+    ("specify_point = [1, 1]", "specify_point = [true, 1]", "specify_point must be two grid indices"),
+    ("max_step_ps = 2", "max_step_ps = 0", "max_step_ps must be a positive number"),
+    ("max_step_ps = 2", "max_step_ps = true", "max_step_ps must be a positive number"),
+    ('typical = "tt_027C_1v80"', 'typical = "ss_125C_1v60"', "typical ss_125C_1v60 is no corner of case"),
+])
+def test_missing_or_garbled_characterise_section_fails(tmp_path, old, new, message):
+    assert GOOD_SECTION.count(old) == 1
+    with pytest.raises(BuildError, match=message):
+        characterise.load_settings(library_with(tmp_path, GOOD_SECTION.replace(old, new)))
