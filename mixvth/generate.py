@@ -54,6 +54,13 @@ def stick_levels(frame, values):
     levels["via_n"] = via_reach
     levels["via_p"] = frame.height - via_reach
     levels["between"] = levels["mid"] + values.li_width
+
+    # Strap levels carry poly across a row of split gates, as the kit's ebufn_2 does.
+    # strap_n clears the widest nfet by poly.4, and strap_p clears strap_n by poly.2,
+    # so a pfet above strap_p is at most p_top - strap_p - poly.4 - half a line wide.
+    poly_half = values.half(values.poly_width)
+    levels["strap_n"] = frame.n_bottom + frame.n_width_max + values.poly_diff + poly_half
+    levels["strap_p"] = levels["strap_n"] + 2 * poly_half + values.poly_space
     li_half = values.half(values.li_width)
     if not (
         levels["low"] + half + values.li_space <= levels["between"] - li_half
@@ -369,35 +376,40 @@ def _draw_gates(drawing, runs):
 
 
 def _draw_gate_contact(drawing, contact, y, net, group):
+    values = drawing.values
+    pad_x, pad_y = _draw_poly_contact(drawing, net, contact.at, contact.level, y, contact.vertical, group)
+    if contact.at != contact.slot:
+        edge = values.half(values.poly_width)
+        if contact.at < contact.slot:
+            drawing.stretch("poly", net, contact.at, -pad_x, contact.slot, edge, y - pad_y, y + pad_y, kind="strap", group=group)
+        else:
+            drawing.stretch("poly", net, contact.slot, -edge, contact.at, pad_x, y - pad_y, y + pad_y, kind="strap", group=group)
+
+
+def _draw_poly_contact(drawing, net, at, level, y, vertical, group=""):
+    """Licon, poly pad, li1 pad and npc of a poly contact. Gives the half width and half height of its pad."""
     frame, values = drawing.frame, drawing.values
     half = values.half(values.contact)
     pad_x = half + values.poly_enclosure
     pad_y = half + values.poly_enclosure_one
-    at = contact.at
-
     drawing.anchored("licon1", net, at, -half, half, y - half, y + half, kind="polycontact")
     drawing.anchored("poly", net, at, -pad_x, pad_x, y - pad_y, y + pad_y, kind="pad", group=group)
-    if at != contact.slot:
-        edge = values.half(values.poly_width)
-        if at < contact.slot:
-            drawing.stretch("poly", net, at, -pad_x, contact.slot, edge, y - pad_y, y + pad_y, kind="strap", group=group)
-        else:
-            drawing.stretch("poly", net, contact.slot, -edge, at, pad_x, y - pad_y, y + pad_y, kind="strap", group=group)
 
     enclosure = values.li_enclosure_one
-    if contact.vertical:
+    if vertical:
         drawing.anchored("li1", net, at, -half, half, y - half - enclosure, y + half + enclosure)
     else:
         drawing.anchored("li1", net, at, -half - enclosure, half + enclosure, y - half, y + half)
 
     # A contact off the band gets its own npc patch, joined to the band.
-    if contact.level == "mid":
+    if level == "mid":
         drawing.mid_band = True
     else:
         band = npc_band(frame, values, drawing.levels["mid"])
         patch = npc_band(frame, values, y)
         margin = patch[1] - y
         drawing.anchored("npc", "npc", at, -margin, margin, min(patch[0], band[0]), max(patch[1], band[1]), kind="patch")
+    return pad_x, pad_y
 
 
 def _draw_wire(drawing, layer, net, points):
@@ -433,6 +445,12 @@ def _draw_wire(drawing, layer, net, points):
             y = drawing.level(where, point.level)
             drawing.anchored("mcon", net, point.slot, -half, half, y - half, y + half)
             drawing.anchored("li1", net, point.slot, -half, half, y - half, y + half)
+
+    # A marked point of a poly wire is a contact up to li1, as beside a gate.
+    if layer == "poly":
+        for point in points:
+            if point.via:
+                _draw_poly_contact(drawing, net, point.slot, point.level, drawing.level(where, point.level), False)
 
 
 # SOLVING

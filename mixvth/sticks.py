@@ -6,7 +6,7 @@ from pathlib import Path
 from mixvth.errors import BuildError
 from mixvth.files import read_toml
 
-LEVELS = ("gnd", "via_n", "n0", "n1", "low", "mid", "between", "high", "p0", "p1", "p2", "via_p", "pwr")
+LEVELS = ("gnd", "via_n", "n0", "n1", "low", "strap_n", "mid", "between", "strap_p", "high", "p0", "p1", "p2", "via_p", "pwr")
 TRACK = re.compile(r"t(\d+)$")
 NET = re.compile(r"[A-Za-z][A-Za-z0-9_]*$")
 
@@ -201,8 +201,8 @@ def load(path):
                 points = [_point(path, f"{layer} {net}", text) for text in words]
                 if len(points) < 2:
                     _fail(path, f"{layer} {net}", f"polyline {line!r} has one point")
-                if layer != "met1" and any(point.via for point in points):
-                    _fail(path, f"{layer} {net}", "only met1 polylines mark vias")
+                if layer == "li1" and any(point.via for point in points):
+                    _fail(path, f"{layer} {net}", "li1 polylines mark no contacts")
                 if layer == "met1" and not any(point.via for point in points):
                     _fail(path, f"{layer} {net}", f"{line!r} marks no via")
                 for first, second in zip(points, points[1:]):

@@ -142,6 +142,39 @@ def test_step_across_diffusion_without_contact_fails(mv272, kit_values):
     refuses(CASES / "step_uncontacted.toml", mv272.frame, kit_values, "unequal W across a diffusion with no contact")
 
 
+# STRAPS
+# Hand values: n diffusion from 0.105 + 0.13 = 0.235 um, the widest nfet 0.65 um,
+# poly.4 0.075 um and half of poly.1a 0.075 um give strap_n at 1.035 um. strap_p
+# lies a line and poly.2 (0.15 + 0.21 um) higher, at 1.395 um, so a pfet above it
+# reaches down to 1.395 + 0.075 + 0.075 = 1.545 um, which is 2.485 - 0.94 um.
+
+def test_strap_levels(mv272, kit_values):
+    levels = generate.stick_levels(mv272.frame, kit_values)
+    assert (levels["strap_n"], levels["strap_p"]) == (1035, 1395)
+
+
+def test_strap_passes_a_contact_at_low(mv272, kit_values):
+    drawing, _, _ = draw_case("strap", mv272.frame, kit_values, nets=("A", "C", "Y"))
+    pad = next(shape for shape in drawing.shapes if shape.layer == "poly" and shape.net == "A" and shape.kind == "pad")
+    wire = next(shape for shape in drawing.shapes if shape.layer == "poly" and shape.net == "C" and shape.kind == "wire")
+    assert (pad.y1, wire.y0, wire.y1) == (1095, 1320, 1470)
+
+
+def test_marked_point_of_a_poly_wire_is_a_contact(mv272, kit_values):
+    drawing, _, _ = draw_case("strap", mv272.frame, kit_values, nets=("A", "C", "Y"))
+    contacts = [
+        (shape.left, shape.y0, shape.y1) for shape in drawing.shapes
+        if shape.layer == "licon1" and shape.kind == "polycontact" and shape.net == "C"
+    ]
+    assert contacts == [("s4", 1075, 1245)]
+    assert drawing.mid_band
+
+
+def test_pfet_just_too_wide_for_the_strap_is_refused(mv272, kit_values, edited):
+    path = edited(CASES / "strap.toml", "VPWR C:0.94 Y", "VPWR C:0.945 Y")
+    refuses(path, mv272.frame, kit_values, "poly.4: diff of pdiff at s0 and poly of C at s1 overlap", nets=("A", "C", "Y"))
+
+
 # BAD STICKS
 
 @pytest.mark.parametrize("old, new, message", [

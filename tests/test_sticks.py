@@ -120,6 +120,12 @@ def test_bad_row_is_named(tmp_path, old, new, item, why):
     fails(variant(old, new, tmp_path), item, why)
 
 
+def test_poly_wire_marks_contacts(tmp_path):
+    stick = sticks.load(variant("3:low 3.5:low", "3:low 3.5:low*", tmp_path))
+    (net, points), = stick.wires["poly"]
+    assert (net, [point.via for point in points]) == ("B", [False, True])
+
+
 def test_even_slot_count_is_named(tmp_path):
     path = tmp_path / "even.toml"
     path.write_text('n = "VGND A:0.65 Y A:0.65"\np = "VPWR A:1.0 Y A:1.0"\n')
@@ -144,6 +150,7 @@ def test_even_slot_count_is_named(tmp_path):
     ("2:p0 2:mid 4:mid 4:n1", "2:p0 4:n1", "li1 Y", "has a diagonal step"),
     ("2:p0 2:mid 4:mid 4:n1", "2:p0", "li1 Y", "has one point"),
     ("3:low 3.5:low", "3:low", "poly B", "has one point"),
+    ("2:p0 2:mid 4:mid 4:n1", "2:p0* 2:mid 4:mid 4:n1", "li1 Y", "li1 polylines mark no contacts"),
     ('Y = ["4:t5* 4:t6"]', 'Y = "4:t5* 4:t6"', "met1 Y", "needs a list of polylines"),
     ('A = "1:t3"', 'A = "1t3"', "pin A", "is not SLOT:LEVEL"),
     ('B = "3:t4"', 'B = "3:top"', "pin B", "unknown level 'top'"),
@@ -152,7 +159,7 @@ def test_even_slot_count_is_named(tmp_path):
     "contact-level-unknown", "contact-pad-not-vertical", "contact-at-not-a-number",
     "rows-on-gate-slot", "rows-past-row-end", "rows-of-unknown-row", "rows-without-row",
     "rows-level-unknown", "wire-level-unknown", "diagonal-step", "li1-single-point",
-    "poly-single-point", "wire-not-a-list", "pin-not-a-point", "pin-level-unknown",
+    "poly-single-point", "li1-contact-mark", "wire-not-a-list", "pin-not-a-point", "pin-level-unknown",
 ])
 def test_bad_item_is_named(tmp_path, old, new, item, why):
     fails(variant(old, new, tmp_path), item, why)

@@ -29,8 +29,12 @@ A level names a height. `n0` and `n1` are the contact rows of the n diffusion,
 `p0` to `p2` those of the p diffusion. `mid` is the gate contact band that a
 0.65 um nfet and a 1.0 um pfet leave between them. `low` and `high` are gate
 contacts beside narrow devices, and a wire at `between` touches one at `mid`
-and passes both. `via_n` and `via_p` hold met1 just clear of the rails, and
-`t0` to `t7` are the pin grid tracks. Every value follows from
+and passes both. `strap_n` and `strap_p` are poly wires that carry split gates
+sideways, as the kit's ebufn_2 does. `strap_n` clears the widest nfet by poly.4
+and `strap_p` clears `strap_n` by poly.2, so a pfet above `strap_p` is at most
+0.94 um wide, and `strap_p` passes 0.225 um above a contact at `low`. `via_n` and
+`via_p` hold met1 just clear of the rails, and `t0` to `t7` are the pin grid
+tracks. Every value follows from
 `templates/row272.toml` and the rules it names, and every half of a rule is
 rounded up to the kit's manufacturing grid.
 
@@ -40,7 +44,7 @@ rounded up to the kit's manufacturing grid.
 | --- | --- | --- |
 | `[contact]` | gate slot, or `SLOT.n` and `SLOT.p` where the two rows hold different gates | `LEVEL`, `LEVEL@SLOT` for a contact beside its gate, `/v` for a tall li1 pad, `poly@LEVEL` for a gate that reaches a poly wire and has no contact |
 | `[rows]` | `SLOT.n` or `SLOT.p` | the contact rows to draw, where a wire must pass the column |
-| `[li1]`, `[poly]`, `[met1]` | net | polylines of `SLOT:LEVEL` points; in met1 a `*` marks an mcon |
+| `[li1]`, `[poly]`, `[met1]` | net | polylines of `SLOT:LEVEL` points; in met1 a `*` marks an mcon, in poly a contact up to li1 |
 | `[li1]` | net | `box SLOT:LEVEL SLOT:LEVEL`, a filled li1 rectangle between two points |
 | `[pin]` | port | `SLOT:tK [tL ...] [wide]`, the pin's column, the tracks where the router may land, and `wide` for a contact-pad-wide li1 patch at each |
 
