@@ -204,8 +204,30 @@ the track grid.
 Not met, and listed in `signoff/pending`:
 
 - EBUFN_2's wiring capacitance. The cell is three sites wider than the kit's
-  ebufn_2, so its rail, well and body capacitance is larger, and Z runs on met1
-  next to the VGND rail.
+  ebufn_2, so its rail, well and body capacitance is larger. Z runs on met1
+  next to the VGND rail and couples 0.61 fF to VGND, where the kit's Z couples
+  0.01 fF.
 - EBUFN_2's signal met1 blocks two tracks. Its output pfets and nfets sit at
   the two ends, so Z crosses the predrivers, and A crosses the strip of the
   TE_B inverter's output. `cells/cells.toml` gives the cell `met1_tracks = 2`.
+
+### The folded EBUFN_2
+
+Issue 9 asks for EBUFN_2 folded, with narrow predriver devices under and over
+the output devices, Z's drains side by side and one met1 track. We have not
+found such a stick. The strap levels and the contacts on poly wires were added
+for it, and these are the limits that the searches met.
+
+- A 1.0 um output pfet leaves its column no room for `strap_p` or for the
+  contact of a device under it, so the output pfets become 0.94 um and join on
+  `strap_p`. The output
+  nfets join on `strap_n`, or take a contact at `mid` under a 0.42 um pfet.
+- A strap passes only drain columns and gates of its own net, so the up and
+  down contacts must sit next to the output devices.
+- The NAND2 output drives the pfets and the NOR2 output the nfets. Where the
+  output stage sits between the two, A and one of te and TE_B both cross the Z
+  strip at the same x, which needs two met1 tracks.
+- Where the stage sits at one end, the up and down contacts need a gap of
+  their own, about 0.5 um wider than a shared diffusion, and the up and down
+  drains of the predrivers cross. We estimate 11 sites with one met1 jumper for
+  the best such order, and did not draw it.
