@@ -189,6 +189,12 @@ def load_frame(path, rules):
             raise BuildError(f"{where}: [{section}] {key} = {value / NM_PER_UM:g} um is off the {grid} nm grid")
         return value
 
+    def positive(section, key):
+        value = number(section, key)
+        if value <= 0:
+            raise BuildError(f"{where}: [{section}] {key} = {value / NM_PER_UM:g} um is not a positive length")
+        return value
+
     def rule(name):
         return to_nm(rules.value(name))
 
@@ -219,14 +225,14 @@ def load_frame(path, rules):
         path=where,
         libraries=template.names("row", "libraries"),
         site=template.text("row", "site"),
-        site_width=number("row", "site_width"),
-        height=number("row", "height"),
-        rail=number("row", "rail_width"),
-        rail_li=number("row", "rail_li1_width"),
+        site_width=positive("row", "site_width"),
+        height=positive("row", "height"),
+        rail=positive("row", "rail_width"),
+        rail_li=positive("row", "rail_li1_width"),
         grid_x0=number("pin_grid", "x_offset"),
-        grid_dx=number("pin_grid", "x_pitch"),
+        grid_dx=positive("pin_grid", "x_pitch"),
         grid_y0=number("pin_grid", "y_offset"),
-        grid_dy=number("pin_grid", "y_pitch"),
+        grid_dy=positive("pin_grid", "y_pitch"),
         tracks=template.count("pin_grid", "tracks"),
         nwell_bottom=number("well", "nwell_bottom"),
         nwell_overhang=number("well", "nwell_overhang"),

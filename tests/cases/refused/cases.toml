@@ -83,6 +83,18 @@ says = "row272.toml [device] diffusion_margin: formula '{poly.2} / (2 - 2) + {po
 replaces = "templates/row272.toml"
 says = "row272.toml: [pin_grid] output_crossings = 0 is not a whole number of at least 1"
 
+[template_pitch_zero]
+replaces = "templates/row272.toml"
+says = "row272.toml: [pin_grid] x_pitch = 0 um is not a positive length"
+
+[template_pitch_negative]
+replaces = "templates/row272.toml"
+says = "row272.toml: [pin_grid] x_pitch = -0.46 um is not a positive length"
+
+[template_row_pitch_zero]
+replaces = "templates/row272.toml"
+says = "row272.toml: [pin_grid] y_pitch = 0 um is not a positive length"
+
 [template_via_word]
 replaces = "templates/row272.toml"
 says = "row272.toml: [pin_grid] via = 1 is not a name"
