@@ -97,14 +97,15 @@ def run_kit_compare(args):
     extracted = Path(args.extracted) if args.extracted else Path(args.build) / "extracted"
     out = Path(args.out) if args.out else Path(args.build) / "kit_compare"
     command = f"mixvth kit-compare --rules {args.rules} --build {args.build} --extracted {extracted} --out {out}"
+    listed = None if args.pending is None else kit_compare.pending_keys(args.pending)
     rows, path, text = kit_compare.compare(lib, settings, extracted, out, command)
     print(text, end="")
-    if args.pending is None:
+    if listed is None:
         failed = [row for row in rows if not row.passed]
         if failed:
             raise BuildError(f"{len(failed)} of {len(rows)} bounds of issue 9 fail; the table is in {path}")
         return
-    problems = kit_compare.verdict(rows, lib.name, kit_compare.pending_keys(args.pending))
+    problems = kit_compare.verdict(rows, lib.name, listed)
     if problems:
         raise BuildError("; ".join(problems))
     open_rows = sum(not row.passed for row in rows)
@@ -114,7 +115,7 @@ def run_kit_compare(args):
 def run_summary(args):
     import klayout.db as db
 
-    from mixvth import library, rules
+    from mixvth import benches, library, rules
 
     table = rules.load(Path(args.rules))
     boundary_layer = table.layer("prbndry")
@@ -123,11 +124,10 @@ def run_summary(args):
         print(f"{name}:")
         for cell in lib.cells:
             path = lib.folder("gds") / f"{lib.cell_name(cell)}.gds"
-            if not path.exists():
-                raise BuildError(f"{path}: layout not found")
-            layout = db.Layout()
-            layout.read(str(path))
-            box = db.Region(layout.top_cell().begin_shapes_rec(layout.layer(*boundary_layer))).bbox()
+            layout, top = benches.read_layout(path, lib.cell_name(cell))
+            box = db.Region(top.begin_shapes_rec(layout.layer(*boundary_layer))).bbox()
+            if box.empty():
+                raise BuildError(f"{path}: {lib.cell_name(cell)} has no prBoundary")
             width, height = box.width() * layout.dbu, box.height() * layout.dbu
             print(f"  {lib.cell_name(cell):24} {width:5.2f} x {height:4.2f} um  {width * height:6.2f} um2")
 

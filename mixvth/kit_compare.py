@@ -148,6 +148,11 @@ def diffusion(netlist, net):
         if not parts:
             raise BuildError(f"{netlist.path}: {net} touches no {kind} drain or source")
         areas[kind] = math.fsum(parts)
+
+        # Refuse a zero area. Ours would meet any bound with a ratio of 0, and the kit's would divide by 0.
+        if areas[kind] == 0:
+            raise BuildError(f"{netlist.path}: {net} has no {kind} diffusion area; ad and as are 0 on each of its "
+                             f"{kind} drains and sources")
     return areas
 
 
@@ -222,8 +227,11 @@ def layout_rows(pair, ours_path, kit_path):
     return rows
 
 
-def spread(rise, fall):
-    """The slower edge over the faster."""
+def spread(cell, rise, fall):
+    """The slower edge over the faster, taken only where both delays are positive."""
+    if not (rise > 0 and fall > 0):
+        raise BuildError(f"{cell}: rise delay {rise * 1e3:g} ps and fall delay {fall * 1e3:g} ps are not both "
+                         f"positive, so no slower-over-faster ratio is taken")
     return max(rise, fall) / min(rise, fall)
 
 
@@ -241,9 +249,14 @@ def timing_rows(pair, ours, kit):
     figure = f"{pair.label} {DELAY_PIN} to {pair.output} slower over faster edge"
     if isinstance(ours, str):
         rows.append(Row(figure, error=ours))
-    else:
-        kit_spread = None if isinstance(kit, str) else spread(*kit)
-        rows.append(Row(figure, spread(*ours), kit_spread, spread(*ours), SPREAD, 4))
+        return rows
+    try:
+        ours_spread = spread(pair.ours, *ours)
+        kit_spread = None if isinstance(kit, str) else spread(pair.kit, *kit)
+    except BuildError as error:
+        rows.append(Row(figure, error=str(error)))
+        return rows
+    rows.append(Row(figure, ours_spread, kit_spread, ours_spread, SPREAD, 4))
     return rows
 
 
@@ -257,18 +270,29 @@ def key(row, library):
 
 def pending_keys(path):
     lines = read_text(path, "pending list").splitlines()
-    return {line.split()[0] for line in lines if line.strip() and not line.startswith("#")}
+    return {line.split()[0] for line in lines if line.strip() and not line.strip().startswith("#")}
 
 
 def verdict(rows, library, listed):
-    """Failed bounds that signoff/pending does not list, and listed bounds that pass, as messages."""
+    """Problems of the rows against signoff/pending, as messages.
+
+    A figure that could not be measured is a problem even where its row is listed,
+    since the list holds bounds that were measured and not met.
+    """
     problems = []
+    names = set()
     for row in rows:
         name = key(row, library)
-        if not row.passed and name not in listed:
+        names.add(name)
+        if row.error is not None:
+            problems.append(f"{name} could not be measured: {row.error}")
+        elif not row.passed and name not in listed:
             problems.append(f"{name} fails and is not in signoff/pending")
-        if row.passed and name in listed:
+        elif row.passed and name in listed:
             problems.append(f"{name} passes; remove its row from signoff/pending")
+    for name in sorted(listed):
+        if name.startswith(f"kit:{library}:") and name not in names:
+            problems.append(f"{name} is in signoff/pending, but kit-compare has no such bound")
     return problems
 
 

@@ -1,7 +1,5 @@
-import json
 import re
 import shutil
-import subprocess
 
 import pytest
 
@@ -13,7 +11,6 @@ from mixvth.library import ROOT
 
 CASES = ROOT / "tests" / "cases" / "kit_compare"
 EXTRACTED = ROOT / "build" / "extracted"
-SIGNOFF_REPORT = ROOT / "build" / "signoff" / "mv272" / "report.json"
 EBUFN_2 = load_cells(ROOT / "cells" / "cells.toml")["EBUFN_2"]
 TT_27 = characterise.Corner("tt_027C_1v80", "tt", 1.8, 27.0)
 
@@ -45,6 +42,12 @@ def test_continuation_line_is_read_with_its_device():
     netlist = kit_compare.read_netlist(case("case_kit"), "case_kit")
     assert [(device.name, device.kind) for device in netlist.devices] == [("X0", "nfet"), ("X1", "pfet")]
     assert kit_compare.diffusion(netlist, "Y") == {"nfet": 0.2, "pfet": 0.4}
+
+
+def test_wiring_sum_equals_the_hand_sum():
+    # Each capacitance is at least 0.002 fF, so a dropped one or a doubled sum shows
+    netlist = kit_compare.read_netlist(case("case_wiring"), "case_wiring")
+    assert netlist.wiring_fF == pytest.approx(0.125 + 0.04 + 0.31 + 0.002 + 0.065, abs=1e-9)
 
 
 # BOUNDS OF THE LAYOUT
@@ -95,6 +98,14 @@ def test_net_without_diffusion_fails():
         kit_compare.diffusion(netlist, "A")
 
 
+@pytest.mark.parametrize("ours, kit", [("case_no_area", "case_kit"), ("case_inside", "case_no_area")],
+                         ids=["ours", "kit"])
+def test_output_without_diffusion_area_fails_on_either_side(ours, kit):
+    rows = rows_of(ours, kit)
+    assert verdicts(rows) == [False, False, False]
+    assert all("case_no_area.spice: Y has no pfet diffusion area" in row.error for row in rows)
+
+
 @pytest.mark.parametrize("name, shown", [
     ("case_garbled_area", "X0 ad = 0.2x is no plain number"),
     ("case_garbled_wiring", "Cw1 = 2.3e-1.6 is no plain number"),
@@ -137,6 +148,33 @@ def test_each_edge_no_slower_than_the_kit(ours, expected):
     rows = kit_compare.timing_rows(PAIR, ours, KIT)
     assert [row.ours for row in rows[:2]] == [pytest.approx(ours[0] * 1e3), pytest.approx(ours[1] * 1e3)]
     assert verdicts(rows) == expected
+
+
+@pytest.mark.parametrize("rise, fall", [(0.1, 0.12), (0.12, 0.1)], ids=["rise-faster", "fall-faster"])
+def test_spread_is_the_slower_over_the_faster_in_either_order(rise, fall):
+    assert kit_compare.spread("ours", rise, fall) == pytest.approx(1.2)
+
+
+@pytest.mark.parametrize("rise, fall", [(0.0, 0.1), (0.1, 0.0), (-0.05, 0.169), (0.169, -0.05), (-0.1, -0.1)],
+                         ids=["rise-zero", "fall-zero", "rise-negative", "fall-negative", "both-negative"])
+def test_spread_of_delays_not_both_positive_is_refused(rise, fall):
+    with pytest.raises(BuildError, match="^ours: rise delay .* ps and fall delay .* ps are not both positive"):
+        kit_compare.spread("ours", rise, fall)
+
+
+def test_negative_delay_of_ours_fails_the_spread():
+    # max over min of these is -3.38, which an unguarded ratio would pass
+    rows = kit_compare.timing_rows(PAIR, (-0.05, 0.169), KIT)
+    assert verdicts(rows) == [True, True, False]
+    assert rows[2].error == ("ours: rise delay -50 ps and fall delay 169 ps are not both positive, "
+                             "so no slower-over-faster ratio is taken")
+
+
+@pytest.mark.parametrize("kit", [(0.2, 0.0), (-0.01, 0.2)], ids=["fall-zero", "rise-negative"])
+def test_delay_of_the_kit_not_positive_fails_the_spread(kit):
+    rows = kit_compare.timing_rows(PAIR, (0.1, 0.1), kit)
+    assert not rows[2].passed
+    assert rows[2].error.startswith("kit: rise delay")
 
 
 def test_failed_simulation_of_the_kit_fails_both_edges():
@@ -194,25 +232,63 @@ def test_command_on_a_folder_without_netlists_fails_every_bound(kit_rules_path, 
     assert "12 of 12 bounds of issue 9 fail" in capsys.readouterr().err
 
 
-# AGAINST SIGNOFF AND A SECOND SIMULATION
+def test_command_with_a_missing_pending_list_fails_before_comparing(kit_rules_path, tmp_path, capsys):
+    out = tmp_path / "out"
+    status = main(["kit-compare", "--rules", str(kit_rules_path), "--extracted", str(tmp_path / "none"),
+                   "--out", str(out), "--pending", str(tmp_path / "absent")])
+    assert status == 1
+    assert f"{tmp_path / 'absent'}: pending list not found" in capsys.readouterr().err
+    assert not out.exists()
 
-@pytest.mark.built
-def test_wiring_sum_equals_signoff_pex_figure():
-    """signoff run signoff/mv272.toml --only pex stores an unrounded sum in fF under figures."""
-    # The pex run empties build/signoff/mv272, which the whole run of make check fills again later.
-    if shutil.which("signoff") is None:
-        pytest.fail("signoff is not on PATH")
-    run = subprocess.run(["signoff", "run", "signoff/mv272.toml", "--only", "pex"], cwd=ROOT,
-                         capture_output=True, text=True)
-    if run.returncode != 0 or not SIGNOFF_REPORT.exists():
-        pytest.fail(f"signoff run --only pex exited {run.returncode}: {run.stdout[-500:]}{run.stderr[-500:]}")
-    figures = json.loads(SIGNOFF_REPORT.read_text()).get("figures", {})
-    key = "mv272__EBUFN_2.wiring_fF"
-    if key not in figures:
-        pytest.fail(f"{SIGNOFF_REPORT} has no {key}; the pex check was not run")
-    netlist = kit_compare.read_netlist(EXTRACTED / "mv272__EBUFN_2.spice", "mv272__EBUFN_2")
-    assert netlist.wiring_fF == pytest.approx(figures[key], rel=1e-9)
 
+# PENDING LIST
+
+def bound(figure, checked, limit, error=None):
+    if error is not None:
+        return kit_compare.Row(figure, error=error)
+    return kit_compare.Row(figure, checked, 1.0, checked, limit)
+
+
+WIRING = "kit:mv272:X_wiring_capacitance"
+
+
+@pytest.mark.parametrize("checked, listed, problems", [
+    (1.0, set(), []),
+    (1.0, {WIRING}, [f"{WIRING} passes; remove its row from signoff/pending"]),
+    (1.01, set(), [f"{WIRING} fails and is not in signoff/pending"]),
+    (1.01, {WIRING}, []),
+], ids=["passes-unlisted", "passes-listed", "fails-unlisted", "fails-listed"])
+def test_verdict_on_a_bound_and_the_list(checked, listed, problems):
+    rows = [bound("X wiring capacitance (fF)", checked, 1.0)]
+    assert kit_compare.verdict(rows, "mv272", listed) == problems
+
+
+def test_verdict_names_a_listed_figure_that_could_not_be_measured():
+    rows = [bound("X wiring capacitance (fF)", None, None, error="x.spice: extracted netlist not found")]
+    assert kit_compare.verdict(rows, "mv272", {WIRING}) == [
+        f"{WIRING} could not be measured: x.spice: extracted netlist not found"]
+
+
+def test_verdict_names_a_listed_bound_that_no_row_has():
+    rows = [bound("X wiring capacitance (fF)", 1.0, 1.0)]
+    listed = {"kit:mv272:Y_wiring_capacitance", "kit:nokit:Y_wiring_capacitance", "plan:cell:INV_4"}
+    assert kit_compare.verdict(rows, "mv272", listed) == [
+        "kit:mv272:Y_wiring_capacitance is in signoff/pending, but kit-compare has no such bound"]
+
+
+def test_pending_keys_skip_comments_and_blank_lines(tmp_path):
+    path = tmp_path / "pending"
+    path.write_text("# HEADING\n\n   \n  # indented note\nkit:mv272:X_wiring  not met yet: a reason\n"
+                    "plan:cell:INV_4\tnot built yet\n")
+    assert kit_compare.pending_keys(path) == {"kit:mv272:X_wiring", "plan:cell:INV_4"}
+
+
+def test_pending_keys_of_a_missing_list_fail(tmp_path):
+    with pytest.raises(BuildError, match=r"absent: pending list not found"):
+        kit_compare.pending_keys(tmp_path / "absent")
+
+
+# AGAINST A SECOND SIMULATION
 
 @pytest.fixture(scope="module")
 def max_step_ps(kit_table):

@@ -29,7 +29,9 @@ pytest and the package installed over the system's Python. `make clean` removes
 built LEF, Liberty and Verilog over the committed ones. `make pin-access`
 rewrites `block/pin_access/summary.txt`, and `make kit-compare` prints the
 drain areas, wiring capacitance and EBUFN_2 delays against the kit's cells,
-failing on any bound that `signoff/pending` does not list. A library's template is the one in
+failing on any bound that `signoff/pending` does not list, on any figure that it
+could not measure and on a listed `kit:` row that names none of its bounds. A
+library's template is the one in
 `templates/` whose `[row] libraries` names it, and its cells are those that
 `cells/cells.toml` lists for it.
 

@@ -176,7 +176,9 @@ writes for our cells and the kit's, and pin access from `make pin-access`
 
 The drain area of an output is the sum of ad and as over the devices whose
 drain or source is that net, for each device type. Issue 9 bounds it at 1.25
-times the kit's.
+times the kit's. An output whose drains and sources all carry an area of 0,
+in our netlist or the kit's, fails its rows with the netlist and the net named,
+since a ratio to or from 0 means nothing.
 
 | output | nfet (um²) | kit nfet | pfet (um²) | kit pfet |
 | --- | --- | --- | --- | --- |
@@ -187,7 +189,8 @@ times the kit's.
 
 EBUFN_2's A-to-Z delays are at tt_027C_1v80, a 50 ps input slew (20 to 80 %)
 and 10 fF, with the output enabled. "Within 15 % of each other" is read as the
-slower edge at most 1.15 times the faster.
+slower edge at most 1.15 times the faster. We take that ratio only where both
+delays are positive. Otherwise the row fails and names the cell and both delays.
 
 | figure | EBUFN_2 | kit ebufn_2 | bound |
 | --- | --- | --- | --- |
