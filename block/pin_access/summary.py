@@ -317,18 +317,25 @@ def main(argv=None):
     if args.out:
         command += f" --out {args.out}"
 
+    # Refuse a missing folder rather than make one, since a mistyped --out would
+    # otherwise leave the committed summary as it was.
     try:
+        if args.out and not Path(args.out).parent.is_dir():
+            raise BuildError(f"{args.out}: folder {Path(args.out).parent} not found")
         cells = read_cells(args.lef)
         dump = read_dump(args.dump)
         results, problems = check(cells, dump)
+        text, passed = format_summary(command, cells, dump, results, problems)
+        if args.out:
+            try:
+                Path(args.out).write_text(text)
+            except OSError as error:
+                raise BuildError(f"{args.out}: summary not written ({error.strerror})") from None
     except BuildError as error:
         print(f"pin access summary: error: {error}", file=sys.stderr)
         return 2
 
-    text, passed = format_summary(command, cells, dump, results, problems)
     print(text, end="")
-    if args.out:
-        Path(args.out).write_text(text)
     return 0 if passed else 1
 
 
