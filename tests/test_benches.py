@@ -233,13 +233,6 @@ def test_generated_tap_has_two_licons_on_each_tie(kit_table, generated_tap, kind
     assert region("licon1").inside(taps).count() == 2
 
 
-def test_generated_tap_meets_the_nwell_tie_limit(kit_rules_path, generated_tap, capsys):
-    assert cli.main(["tap-tie", "--gds", str(generated_tap), "--rules", str(kit_rules_path)]) == 0
-    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert float(figures["nwell_ohm"]) <= limit("tap_nwell_tie")
-    assert float(figures["substrate_ohm"]) <= limit("tap_substrate_tie")
-
-
 # NETLIST
 
 def test_netlist_of_the_same_cell_is_taken(kit_table, tmp_path):

@@ -156,6 +156,34 @@ def test_no_met1_blocks_no_track(frame, kit_values):
     assert generate.blocked_tracks([], frame, kit_values) == set()
 
 
+# PIN WINDOW
+# The inverter's li1 is 0.17 um wide on each column, as wide as the kit's via. A via
+# 0.18 um wide, or one 5 nm off the column, overlaps that li1 without lying inside
+# it, so each crossing takes a square of the via's own size and the window stays 0.
+
+def drawn(frame, values, via):
+    stick = load_stick(INVERTER)
+    drawing = generate.draw_stick("inverter", stick, dataclasses.replace(frame, via_li1=via), values,
+                                  sorted(stick.pins))
+    squares = {(shape.net, shape.y0, shape.x0, shape.x1) for shape in drawing.shapes
+               if shape.layer == "li1" and shape.kind == "pin"}
+    return drawing.pins, squares
+
+
+@pytest.mark.parametrize("via", [(-90, -85, 90, 85), (-80, -85, 90, 85)], ids=["wider", "off-column"])
+def test_via_overlapping_its_li1_gets_its_own_square(frame, kit_values, via):
+    pins, squares = drawn(frame, kit_values, via)
+    assert pins == {"A": ("s0.5", [1190], (0, 0)), "Y": ("s2.5", [850, 1190], (0, 0))}
+    assert squares == {("A", 1105, via[0], via[2]), ("Y", 765, via[0], via[2]), ("Y", 1105, via[0], via[2])}
+
+
+def test_via_exactly_at_the_edges_of_its_li1_lies_inside(frame, kit_values):
+    # A's gate contact pad and the li1 under Y's mcon at t3 hold the via edge to edge, so only Y at t2 needs a square
+    pins, squares = drawn(frame, kit_values, (-85, -85, 85, 85))
+    assert pins == {"A": ("s0.5", [1190], (0, 0)), "Y": ("s2.5", [850, 1190], (0, 0))}
+    assert squares == {("Y", 765, -85, 85)}
+
+
 # CELL CHECK
 # The inverter stick holds A's one crossing and Y's two, and its Y met1 on t3 blocks
 # one track, each just at the limit of row272.
