@@ -27,8 +27,10 @@ class Arc:
 class Event:
     """One input edge of a run, the output edge that it is measured on, and what is measured.
 
-    measure is "both", "timing", "energy" or "none". A disable edge is timed under a
-    pull that would add to its energy, so its energy comes from another edge.
+    measure is "both", "timing", "energy", "none" or "hold". A "hold" event changes no
+    level. It opens the period in which the output is held for the disable edge that
+    follows, and the hold would add to that edge's energy, so a disable's energy
+    comes from another edge.
     """
 
     pin: str
@@ -184,6 +186,7 @@ def _three_state_runs(entry, enable, disable):
         events = [Event(enable.pin, 1 - on, disable, "fall" if out == 0 else "rise", "energy")]
         events += [Event(pin, levels[pin], measure="none") for pin in others if start[pin] != levels[pin]]
         events.append(Event(enable.pin, on, enable, "rise" if out else "fall"))
+        events.append(Event(enable.pin, on, disable, "fall" if out else "rise", "hold"))
         events.append(Event(enable.pin, 1 - on, disable, "fall" if out else "rise", "timing"))
         result.append(Run(tuple(_with(start, enable.pin, on).items()), tuple(events)))
     return result

@@ -1,3 +1,4 @@
+import math
 import os
 import re
 import subprocess
@@ -8,8 +9,8 @@ from pathlib import Path
 
 from mixvth import arcs as arc_plan
 from mixvth import liberty_writer
-from mixvth.cells import BODIES, RAILS
 from mixvth.errors import BuildError
+from mixvth.extracted import check_ports, subckt_ports, transistors_on
 from mixvth.files import read_text, read_toml
 from mixvth.rules import kit_models
 
@@ -20,15 +21,26 @@ START_NS = 0.05
 SETTLE_NS = 1.0
 SETTLE_NS_PER_PF = 60.0
 
-# A disabled output is driven through 1 kohm to measure its capacitance. A disable
-# is timed under a 10 kohm pull to the other rail, switched on as the enable pin
-# crosses half the supply, until the output has moved a tenth of the supply.
+# A disabled output is driven through 1 kohm to measure its capacitance.
 FORCE_SIEMENS = 1e-3
-PULL_OHM = 10e3
-PULL_SHARE = 0.1
+
+# A disable is timed on the channel current of the devices on the output. From one
+# period before the edge, a stiff source holds the enabled output a tenth of the
+# supply off its rail, and the delay runs until that current has fallen to a tenth
+# of its held value. An enabled driver keeps its current, so it never meets this.
+HOLD_SIEMENS = 0.1
+HOLD_SHARE = 0.1
+HOLD_RAMP_NS = 0.1
+RELEASE_SHARE = 0.1
 NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
 RESULT = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*(\S+)")
 ERROR = re.compile(r"\berror\b", re.IGNORECASE)
+JOB = re.compile(r"^job c(\d+)j(\d+)\s*$")
+TIMESTEP = re.compile(r"timestep too small", re.IGNORECASE)
+ABORTED = re.compile(r"simulation\(s\) aborted|analysis aborted", re.IGNORECASE)
+
+# A run that stops on "Timestep too small" is run again at half the step, this often
+RETRIES = 2
 TEMPERATURE_TOLERANCE = 0.01
 SUPPLY_TOLERANCE = 1e-3
 
@@ -70,9 +82,18 @@ def load_corners(path):
     corners = []
     for entry in raw.get("corner", []):
         try:
-            corners.append(Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"])))
+            corner = Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]))
         except (KeyError, TypeError, ValueError):
             raise BuildError(f"{path}: a [[corner]] lacks a name, process, vdd or temp") from None
+
+        # A second corner of one name would overwrite the first one's Liberty file
+        if corner.name in [other.name for other in corners]:
+            raise BuildError(f"{path}: corner {corner.name} is given twice")
+        if not (math.isfinite(corner.vdd) and corner.vdd > 0):
+            raise BuildError(f"{path}: corner {corner.name}: vdd {entry['vdd']} is not a positive supply")
+        if not math.isfinite(corner.temp):
+            raise BuildError(f"{path}: corner {corner.name}: temp {entry['temp']} is not a finite temperature")
+        corners.append(corner)
     if not corners:
         raise BuildError(f"{path}: has no [[corner]]")
     return tuple(corners)
@@ -178,6 +199,10 @@ def _waveforms(job, pins, vdd, slew_ns, load_pf):
         if event.pin not in points:
             continue
         old = points[event.pin][-1][1]
+
+        # An event that keeps its level adds no breakpoint
+        if old == event.level * vdd:
+            continue
         points[event.pin] += [(time, old), (time + ramp, event.level * vdd)]
     stop = stop_ns(job, slew_ns, load_pf)
     for pin in pins:
@@ -209,12 +234,25 @@ class Deck:
         self.arcs, self.jobs = jobs_of(entry, len(settings.slews))
         self.netlist = Path(netlist)
         self.expected = {}
+        self._releases = {}
+
+    def release(self, output):
+        """Probes and signed sum of the channel current that the output's devices drive into it."""
+        if output not in self._releases:
+            devices = transistors_on(self.netlist, self.cell, output)
+            probes = [device.probe("xcell") for device in devices]
+            terms = [("" if device.sourcing else "-") + probe for device, probe in zip(devices, probes)]
+            self._releases[output] = (probes, "(" + " + ".join(terms) + ")")
+        return self._releases[output]
 
     def _supply_names(self, corner, prefix):
         self.expected[f"{prefix}_t"] = ("temp", corner.temp)
         self.expected[f"{prefix}_v"] = ("vdd", corner.vdd)
 
-    def text(self):
+    def text(self, only=None, steps=None):
+        """The deck of every job, or of the (corner, job) pairs in only, each at its share of the step in steps."""
+        self.expected = {}
+        self.steps = steps or {}
         entry = self.entry
         inputs = entry["inputs"]
         outputs = entry["outputs"]
@@ -231,9 +269,10 @@ class Deck:
             "vvnb vnb 0 0",
         ]
         lines += [f"vin_{_node(pin)} {_node(pin)} 0 pwl(0 0 1 0)" for pin in inputs]
-        ports = [RAILS.get(port, port) for port in entry["ports"]]
-        nodes = {**{rail: rail.lower() for rail in RAILS.values()}, **{body: body.lower() for body in BODIES.values()}}
-        lines.append("xcell " + " ".join(nodes.get(port, _node(port)) for port in ports) + f" {self.cell}")
+        # Wire by name, in the netlist's own port order
+        ports = subckt_ports(self.netlist, self.cell)
+        check_ports(self.netlist, self.cell, ports, entry["ports"])
+        lines.append("xcell " + " ".join(_node(port) for port in ports) + f" {self.cell}")
         for output in outputs:
             lines.append(f"cload_{_node(output)} {_node(output)} 0 1f")
         for output in three_state:
@@ -243,9 +282,9 @@ class Deck:
                 f"bforce_meter_{node} force_meter_{node} 0 v = v(force_gate_{node}) * {FORCE_SIEMENS} * (v({node}) - v(force_level_{node}))",
                 f"vforce_gate_{node} force_gate_{node} 0 0",
                 f"vforce_level_{node} force_level_{node} 0 pwl(0 0 1 0)",
-                f"bpull_{node} {node} 0 i = v(pull_gate_{node}) * (v({node}) - v(pull_level_{node})) / {PULL_OHM}",
-                f"vpull_gate_{node} pull_gate_{node} 0 pwl(0 0 1 0)",
-                f"vpull_level_{node} pull_level_{node} 0 0",
+                f"bhold_{node} {node} 0 i = v(hold_gate_{node}) * {HOLD_SIEMENS:g} * (v({node}) - v(hold_level_{node}))",
+                f"vhold_gate_{node} hold_gate_{node} 0 pwl(0 0 1 0)",
+                f"vhold_level_{node} hold_level_{node} 0 pwl(0 0 1 0)",
             ]
         # The simulator's own temperature, which the log reader holds to the corner
         lines += [
@@ -254,6 +293,9 @@ class Deck:
             "set num_threads=1",
             "option noinit",
         ]
+        probes = [probe for output in three_state for probe in self.release(output)[0]]
+        if probes:
+            lines.append("save all " + " ".join(probes))
         for corner_index, corner in enumerate(self.corners):
             lines += [
                 f"echo corner {corner.name}",
@@ -262,7 +304,9 @@ class Deck:
                 f"alter vvpb dc={corner.vdd:g}",
             ]
             for job_index, job in enumerate(self.jobs):
-                lines += self._job(corner_index, corner, job_index, job)
+                if only is None or (corner_index, job_index) in only:
+                    lines.append(f"echo job {name_of(corner_index, job_index)}")
+                    lines += self._job(corner_index, corner, job_index, job)
         lines += [".endc", ".end"]
         return "\n".join(lines) + "\n"
 
@@ -277,7 +321,7 @@ class Deck:
             lines = [f"alter @vin_{_node(pin)}[pwl] = [ 0 {level * vdd:g} 1 {level * vdd:g} ]" for pin, level in job.run.start]
             for output in three_state:
                 node = _node(output)
-                lines += [f"alter vforce_gate_{node} dc=0", f"alter @vpull_gate_{node}[pwl] = [ 0 0 1 0 ]"]
+                lines += [f"alter vforce_gate_{node} dc=0", f"alter @vhold_gate_{node}[pwl] = [ 0 0 1 0 ]"]
             lines += [
                 "op",
                 f"let {prefix}_t = v(sensed_temp)",
@@ -310,18 +354,19 @@ class Deck:
             if forced:
                 points = _waveforms(job, [output], vdd, slew, load)[output]
                 lines.append(f"alter @vforce_level_{node}[pwl] = {_pwl(points)}")
-            pull = [(0.0, 0.0)]
+            gate, level = [(0.0, 0.0)], [(0.0, 0.0)]
             for time, event in zip(times, job.run.events):
-                if event.arc and event.arc.output == output and event.arc.kind == arc_plan.DISABLE \
-                        and event.measure in ("timing", "both"):
-                    middle = time + ramp / 2
-                    pull += [(middle, 0.0), (middle + 0.001, 1.0)]
-                    level = vdd if event.edge == "rise" else 0.0
-                    lines.append(f"alter vpull_level_{node} dc={level:g}")
-            pull.append((stop, pull[-1][1]))
-            lines.append(f"alter @vpull_gate_{node}[pwl] = {_pwl(pull)}")
+                if event.measure == "hold" and event.arc.output == output:
+                    rail = vdd if event.edge == "fall" else 0.0
+                    held = rail - HOLD_SHARE * vdd if event.edge == "fall" else rail + HOLD_SHARE * vdd
+                    gate += [(time, 0.0), (time + HOLD_RAMP_NS, 1.0)]
+                    level += [(time, rail), (time + HOLD_RAMP_NS, rail), (time + 2 * HOLD_RAMP_NS, held)]
+            gate.append((stop, gate[-1][1]))
+            level.append((stop, level[-1][1]))
+            lines.append(f"alter @vhold_gate_{node}[pwl] = {_pwl(gate)}")
+            lines.append(f"alter @vhold_level_{node}[pwl] = {_pwl(level)}")
 
-        step = self.settings.max_step_ps
+        step = self.settings.max_step_ps * getattr(self, "steps", {}).get((corner_index, job_index), 1.0)
         lines += [
             f"tran {step / 2:g}p {stop:.6g}n 0 {step:g}p",
             f"meas tran {prefix}_t avg v(sensed_temp)",
@@ -348,8 +393,14 @@ class Deck:
             half = vdd / 2
             trigger = f"trig v({pin}) val={half:g} {direction}=1 td={time:.6g}n"
             if event.arc.kind == arc_plan.DISABLE:
-                away = PULL_SHARE * vdd if event.edge == "rise" else (1 - PULL_SHARE) * vdd
-                lines.append(f"meas tran {name}_d {trigger} targ v({out}) val={away:g} {event.edge}=1 td={time:.6g}n")
+                current = self.release(event.arc.output)[1]
+                lines += [
+                    f"let {name}_c = {current}",
+                    f"meas tran {name}_h find {name}_c at={time:.6g}n",
+                    f"let {name}_r = {name}_c / {name}_h",
+                    f"meas tran {name}_d {trigger} targ {name}_r val={RELEASE_SHARE:g} fall=1 td={time:.6g}n",
+                ]
+                self.expected[f"{name}_h"] = ("value", None)
                 self.expected[f"{name}_d"] = ("value", None)
                 continue
             low, high = SLEW_LOW * vdd, SLEW_HIGH * vdd
@@ -367,12 +418,50 @@ class Deck:
 
 # LOG READER
 
-def read_log(text, expected, where):
-    """Figures of a session log; each expected figure once, and temperature and supply as the corner."""
+class Aborted(BuildError):
+    """Runs of a session that ngspice stopped, as (corner, job) pairs."""
+
+    def __init__(self, message, jobs):
+        super().__init__(message)
+        self.jobs = jobs
+
+
+def aborted_jobs(text, where):
+    """Raise Aborted for the runs that ngspice stopped, each named with its reason."""
+    job, found = None, {}
+    for line in text.splitlines():
+        marker = JOB.match(line.strip())
+        if marker:
+            job = (int(marker.group(1)), int(marker.group(2)))
+        elif TIMESTEP.search(line) or ABORTED.search(line):
+            if job is None:
+                raise BuildError(f"{where}: ngspice stopped a run before the first job: {line.strip()}")
+            reason = "Timestep too small" if TIMESTEP.search(line) else "aborted"
+            if found.get(job) != "Timestep too small":
+                found[job] = reason
+    if found:
+        named = ", ".join(f"{name_of(*job)} ({reason})" for job, reason in sorted(found.items()))
+        raise Aborted(f"{where}: ngspice stopped {len(found)} run(s): {named}", tuple(sorted(found)))
+
+
+def read_log(text, expected, where, skip=()):
+    """Figures of a session log; each expected figure once, and temperature and supply as the corner.
+
+    The lines of the (corner, job) pairs in skip are passed over, and so are their figures.
+    """
     if not text.strip():
         raise BuildError(f"{where}: the log is empty")
-    values = {}
+    if not skip:
+        aborted_jobs(text, where)
+    skipped = {name_of(*job) for job in skip}
+    expected = {name: spec for name, spec in expected.items() if _job_name(name) not in skipped}
+    values, job = {}, None
     for number, line in enumerate(text.splitlines(), 1):
+        marker = JOB.match(line.strip())
+        if marker:
+            job = (int(marker.group(1)), int(marker.group(2)))
+        if job in skip:
+            continue
         if ERROR.search(line):
             raise BuildError(f"{where}:{number}: ngspice error: {line.strip()}")
         match = RESULT.match(line)
@@ -383,6 +472,8 @@ def read_log(text, expected, where):
             raise BuildError(f"{where}:{number}: {name} is printed twice")
         if not NUMBER.match(shown):
             raise BuildError(f"{where}:{number}: {name} = {shown} is no number")
+        if not math.isfinite(float(shown)):
+            raise BuildError(f"{where}:{number}: {name} = {shown} is not finite")
         values[name] = float(shown)
 
     for name, (kind, wanted) in expected.items():
@@ -393,6 +484,10 @@ def read_log(text, expected, where):
         if kind == "vdd" and abs(values[name] - wanted) > SUPPLY_TOLERANCE:
             raise BuildError(f"{where}: {name}: supply {values[name]:g} V, not the corner's {wanted:g} V")
     return values
+
+
+def _job_name(name):
+    return re.match(r"c\d+j\d+", name).group(0)
 
 
 # FIGURES
@@ -453,7 +548,7 @@ def figures(deck, values, corner_index):
                 table = result.capacitance if job.kind == "capacitance" else result.output_capacitance
                 table.setdefault(event.pin, {})[event.edge] = farad * 1e12
                 continue
-            if event.measure == "none":
+            if event.measure in ("none", "hold"):
                 continue
 
             energy = None
@@ -476,11 +571,24 @@ def figures(deck, values, corner_index):
             if energy is not None:
                 energies.setdefault(key, []).append(energy)
             if event.measure in ("timing", "both"):
+                where = (f"{deck.cell} at {corner.name}: {event.arc.pin} to {event.arc.output} "
+                         f"({event.arc.kind}) {event.edge}, slew {slew:g} ns, load {load:g} pF")
                 delay = value(job_index, "d", event_index) * 1e9
+
+                # A delay may be negative at a slow input, but never before the input moves.
+                if delay < -ramp_ns(slew) / 2:
+                    raise BuildError(f"{where}: delay {delay:g} ns is earlier than the input starts to move, "
+                                     f"{ramp_ns(slew) / 2:g} ns before its midpoint")
                 if event.arc.kind == arc_plan.DISABLE:
                     transition = None
+                    held = value(job_index, "h", event_index)
+                    if not (held > 0 if event.edge == "fall" else held < 0):
+                        raise BuildError(f"{where}: the output devices drive {held:g} A into the held output, "
+                                         f"which is not the sense of a driver at its {event.edge} start")
                 else:
                     transition = value(job_index, "s", event_index) * 1e9
+                    if transition <= 0:
+                        raise BuildError(f"{where}: transition {transition:g} ns is not positive")
                 side = tuple((pin, level) for pin, level in job.run.start if pin != event.pin)
                 timing.setdefault(key, []).append((delay, transition, side))
 
@@ -529,27 +637,47 @@ def sessions_of(library, settings, cells=None):
     return result
 
 
-def run_session(session):
-    """Run one session in its folder and read its log; the figures of each of its corners."""
-    folder = session.folder
-    folder.mkdir(parents=True, exist_ok=True)
-    deck_path = folder / "deck.sp"
-    log_path = folder / "ngspice.out"
-    deck_path.write_text(session.deck.text())
-    started = time.monotonic()
+def simulate(folder, deck_name, log_path):
+    """Run ngspice on a deck in its folder; the log's text."""
     with open(log_path, "w") as log:
         try:
             finished = subprocess.run(
-                ["ngspice", "-b", deck_path.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+                ["ngspice", "-b", deck_name], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
                 env=dict(os.environ, OMP_NUM_THREADS="1"),
             )
         except FileNotFoundError:
             raise BuildError("ngspice not found on PATH") from None
-    seconds = time.monotonic() - started
-    text = log_path.read_text(errors="replace")
+    text = Path(log_path).read_text(errors="replace")
     if finished.returncode != 0:
         raise BuildError(f"{log_path}: ngspice exited with {finished.returncode}")
-    values = read_log(text, session.deck.expected, log_path)
+    return text
+
+
+def run_session(session):
+    """Run one session in its folder and read its log; the figures of each of its corners.
+
+    Runs that ngspice stops are run again on their own, each time at half the step.
+    """
+    folder = session.folder
+    folder.mkdir(parents=True, exist_ok=True)
+    started = time.monotonic()
+    values, only, steps = {}, None, {}
+    for attempt in range(RETRIES + 1):
+        suffix = "" if attempt == 0 else f"_retry{attempt}"
+        deck_path = folder / f"deck{suffix}.sp"
+        log_path = folder / f"ngspice{suffix}.out"
+        deck_path.write_text(session.deck.text(only, steps))
+        text = simulate(folder, deck_path.name, log_path)
+        try:
+            values.update(read_log(text, session.deck.expected, log_path))
+            break
+        except Aborted as aborted:
+            if attempt == RETRIES:
+                raise BuildError(f"{aborted}; still stopped after {RETRIES} runs at a halved step") from None
+            values.update(read_log(text, session.deck.expected, log_path, skip=aborted.jobs))
+            only = set(aborted.jobs)
+            steps = {job: steps.get(job, 1.0) / 2 for job in aborted.jobs}
+    seconds = time.monotonic() - started
     results = [figures(session.deck, values, index) for index in range(len(session.deck.corners))]
     return results, seconds
 

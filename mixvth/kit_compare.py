@@ -166,10 +166,7 @@ def one_point_deck(cell, netlist, entry, corner, max_step_ps):
 
 def edge_delays(cell, netlist, entry, output, corner, max_step_ps, folder):
     """Rise and fall delay in ns from DELAY_PIN to the output, with the output enabled, and the session's time."""
-    ports = read_netlist(netlist, cell).ports
-    if list(ports) != list(entry["ports"]):
-        raise BuildError(f"{netlist}: ports {' '.join(ports)} are not those of the cell table, "
-                         f"{' '.join(entry['ports'])}")
+    # The deck wires the cell by port name and stops on ports that the cell table lacks
     deck = one_point_deck(cell, netlist, entry, corner, max_step_ps)
     session = characterise.Session(cell, corner.process, Path(folder), deck)
     (figures,), seconds = characterise.run_session(session)

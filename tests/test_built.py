@@ -59,27 +59,44 @@ c1 y 0 {load}p
 @pytest.mark.built
 @pytest.mark.parametrize("level, edge", [(1, "fall"), (0, "rise")])
 def test_disable_delay_against_a_second_simulation(second_simulation, level, edge):
-    """signoff does not simulate disable arcs, so a switch and resistor pull stand in for our gated pull."""
+    """signoff does not simulate disable arcs, so the release is timed again from the gate of the output devices."""
     netlist = ROOT / "build" / "extracted" / "mv272__EBUFN_2.spice"
     if not netlist.exists():
         pytest.fail(f"{netlist} is missing; make all writes it")
     slews, loads, rows = liberty_table("mv272__EBUFN_2", f"cell_{edge}", "three_state_disable")
-    slew, load = slews[1], loads[1]
-    ramp = slew / 0.6
+    ramp = slews[1] / 0.6
     vdd = 1.8
+    held = 0.9 * vdd if level else 0.1 * vdd
+    gate, device, width, rail, on = ("up", "pfet_01v8_hvt", 1.0, "vpwr", 0.0) if level else \
+        ("down", "nfet_01v8", 0.65, "vgnd", vdd)
 
-    # A closes a 10 kohm pull to the other rail as TE_B crosses half the supply.
-    other = 0 if level else vdd
-    threshold = 0.9 * vdd if level else 0.1 * vdd
+    # Static current of MPZ0 and MPZ1, or MNZ0 and MNZ1, of cells/src/EBUFN_2.cdl against
+    # their gate, with the output held a tenth of the supply off the driven rail
+    devices = f"""vgate gate 0 {on}
+x0 held gate {rail} {rail} sky130_fd_pr__{device} w={width} l=0.15
+x1 held gate {rail} {rail} sky130_fd_pr__{device} w={width} l=0.15
+vheld held 0 {held}
+.dc vgate 0 {vdd} 0.0005
+"""
+    before = second_simulation(netlist, devices + f".meas dc before find i(vheld) at={on}\n", ["before"], vdd)["before"]
+    assert (before > 0) == bool(level), f"the devices drive {before} A at the start"
+    found = second_simulation(netlist, devices + f".meas dc gate when i(vheld)={0.1 * before}\n", ["gate"], vdd)
+
+    # The cell's own gate node reaching that level, from the input's midpoint
     measured = second_simulation(netlist, f"""va a 0 {level * vdd}
 vte te_b 0 pwl(0 0 1n 0 {1 + ramp}n {vdd})
-vother other 0 {other}
 x1 a te_b vgnd vgnd vpwr vpwr z mv272__EBUFN_2
-c1 z 0 {load}p
-s1 z pull te_b 0 halfway
-rpull pull other 10k
-.model halfway sw vt={vdd / 2} vh=0.001 ron=1 roff=1e12
+vz z 0 {held}
 .tran 1p 3n
-.meas tran disable trig v(te_b) val={vdd / 2} rise=1 targ v(z) val={threshold} {edge}=1
-""", ["disable"], vdd)
-    assert measured["disable"] * 1e9 == pytest.approx(rows[1][1], rel=0.05, abs=0.002)
+.meas tran release trig v(te_b) val={vdd / 2} rise=1 targ v(x1.{gate}) val={found["gate"]} cross=1
+""", ["release"], vdd)
+    assert measured["release"] * 1e9 == pytest.approx(rows[1][1], rel=0.05, abs=0.002)
+
+
+@pytest.mark.built
+def test_disable_delays_do_not_follow_the_load():
+    """The held output leaves the load uncharged, so a table that grows with load times the testbench."""
+    for edge in ("rise", "fall"):
+        _, _, rows = liberty_table("mv272__EBUFN_2", f"cell_{edge}", "three_state_disable")
+        for row in rows:
+            assert max(row) - min(row) <= 0.002, (edge, row)

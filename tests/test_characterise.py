@@ -6,6 +6,7 @@ from mixvth.errors import BuildError
 from mixvth.library import ROOT
 
 TABLE = load_cells(ROOT / "cells" / "cells.toml")
+CASES = ROOT / "tests" / "cases" / "characterise"
 SS_125 = characterise.Corner("ss_125C_1v60", "ss", 1.6, 125.0)
 SETTINGS = characterise.Settings((SS_125,), "ss_125C_1v60", (0.01, 0.1), (0.001, 0.01), (0, 0), 2.0)
 
@@ -83,6 +84,38 @@ def test_figure_printed_twice_fails():
         characterise.read_log(log, EXPECTED, "case.log")
 
 
+@pytest.mark.parametrize("shown", ["1e999", "-1e999"])
+def test_figure_beyond_a_float_fails(shown):
+    with pytest.raises(BuildError, match=r"c0j0e0_d = .* is not finite"):
+        characterise.read_log(log_of(**dict(GOOD, c0j0e0_d=shown)), EXPECTED, "case.log")
+
+
+def test_timestep_too_small_is_named_with_its_run():
+    log = (CASES / "log_timestep.out").read_text()
+    expected = dict(EXPECTED, c0j1e0_d=("value", None))
+    with pytest.raises(characterise.Aborted, match=r"c0j1 \(Timestep too small\)") as stopped:
+        characterise.read_log(log, expected, "case.log")
+    assert stopped.value.jobs == ((0, 1),)
+
+
+def test_figures_of_the_other_runs_are_read_past_a_stopped_one():
+    log = (CASES / "log_timestep.out").read_text()
+    expected = dict(EXPECTED, c0j1e0_d=("value", None))
+    values = characterise.read_log(log, expected, "case.log", skip=((0, 1),))
+    assert values == {"c0j0_t": 125.0, "c0j0_v": 1.6, "c0j0e0_d": 5.153019e-11}
+
+
+def test_aborted_run_is_named_as_such():
+    log = log_of(**GOOD).replace("Doing", "job c0j0\nDoing") + "tran simulation(s) aborted\n"
+    with pytest.raises(characterise.Aborted, match=r"c0j0 \(aborted\)"):
+        characterise.read_log(log, EXPECTED, "case.log")
+
+
+def test_stopped_run_before_any_job_fails():
+    with pytest.raises(BuildError, match="before the first job"):
+        characterise.read_log("doAnalyses: TRAN:  Timestep too small\n", EXPECTED, "case.log")
+
+
 # ARC PLAN
 
 def test_inverter_has_one_negative_arc():
@@ -135,9 +168,13 @@ def test_slowest_of_nothing_fails():
 
 # FIGURES
 
+NETLISTS = {"EBUFN_2": ("case_EBUFN", CASES / "ebufn.spice")}
+
+
 def deck_of(cell):
     entry = TABLE[cell]
-    deck = characterise.Deck(f"mv272__{cell}", "case.spice", entry, "ss", (SS_125,), SETTINGS, SETTINGS.loads)
+    name, netlist = NETLISTS.get(cell, (f"mv272__{cell}", "case.spice"))
+    deck = characterise.Deck(name, netlist, entry, "ss", (SS_125,), SETTINGS, SETTINGS.loads)
     for corner_index, corner in enumerate(deck.corners):
         for job_index, job in enumerate(deck.jobs):
             deck._job(corner_index, corner, job_index, job)
@@ -151,12 +188,117 @@ def filled(deck, delay_of=None):
         for name in deck.expected:
             if not name.startswith(f"c0j{job_index}") or name[len(f"c0j{job_index}")] not in "e_":
                 continue
-            values[name] = {"q": -1e-14, "w": 0.0, "p": -1.6e-15, "d": 1e-10, "s": 5e-11, "i": -1e-12, "b": 0.0,
+            values[name] = {"q": -1e-14, "w": 0.0, "p": -1.6e-15, "d": 1e-10, "s": 5e-11, "i": -1e-12, "b": 0.0, "h": 0.0,
                             "t": 125.0, "v": 1.6}[name[-1]]
             if name.endswith("_d") and delay_of:
                 event = int(name[len(f"c0j{job_index}e"):-2])
                 values[name] = delay_of(job, job.run.events[event])
     return values
+
+
+@pytest.mark.parametrize("delay, passes", [(-0.0083, True), (-0.0084, False), (-0.05, False)])
+def test_delay_before_the_input_moves_is_refused(delay, passes):
+    # The fastest input ramps over 0.01 / 0.6 ns, so it starts 0.00833 ns before its midpoint.
+    deck = deck_of("INV_1")
+    values = filled(deck, lambda job, event: delay * 1e-9 if job.slew == 0 else 1e-10)
+    if passes:
+        assert characterise.figures(deck, values, 0).tables[(0, "fall")]["delay"][0][0] == pytest.approx(delay)
+    else:
+        with pytest.raises(BuildError, match=r"mv272__INV_1 at ss_125C_1v60: A to Y .* slew 0.01 ns.*"
+                                             r"earlier than the input starts to move"):
+            characterise.figures(deck, values, 0)
+
+
+@pytest.mark.parametrize("transition", [0.0, -1e-11])
+def test_transition_at_or_below_zero_is_refused(transition):
+    deck = deck_of("INV_1")
+    values = filled(deck)
+    values["c0j0e1_s"] = transition
+    with pytest.raises(BuildError, match="transition .* ns is not positive"):
+        characterise.figures(deck, values, 0)
+
+
+def disable_names(deck):
+    """The held-current names of every disable edge, with the edge."""
+    found = []
+    for job_index, job in enumerate(deck.jobs):
+        for event_index, event in enumerate(job.run.events):
+            if event.arc and event.arc.kind == arcs.DISABLE and event.measure == "timing":
+                found.append((characterise.name_of(0, job_index, event_index, "h"), event.edge))
+    return found
+
+
+@pytest.mark.parametrize("wrong", ["fall", "rise"])
+def test_held_current_of_the_wrong_sense_is_refused(wrong):
+    deck = deck_of("EBUFN_2")
+    values = filled(deck)
+    for name, edge in disable_names(deck):
+        values[name] = 1e-4 if edge == "fall" else -1e-4
+        if edge == wrong:
+            values[name] = -values[name]
+    with pytest.raises(BuildError, match=f"TE_B to Z \\(three_state_disable\\) {wrong}.*not the sense"):
+        characterise.figures(deck, values, 0)
+
+
+# DISABLE DECK
+
+def test_disable_holds_the_output_a_tenth_off_its_rail():
+    deck = deck_of("EBUFN_2")
+    lines = deck.text().splitlines()
+    for job_index, job in enumerate(deck.jobs):
+        edges = [event.edge for event in job.run.events if event.measure == "hold"]
+        if not edges:
+            continue
+        start = lines.index(f"echo job {characterise.name_of(0, job_index)}")
+        level = next(line for line in lines[start:] if line.startswith("alter @vhold_level_z[pwl]"))
+        last = float(level.split()[-2])
+        # From high the output is held at 1.44 V of 1.6, from low at 0.16 V.
+        assert last == pytest.approx(1.44 if edges[0] == "fall" else 0.16)
+
+
+def test_disable_is_timed_to_a_tenth_of_the_held_current():
+    deck = deck_of("EBUFN_2")
+    text = deck.text()
+    measures = [line for line in text.splitlines() if line.startswith("meas tran") and "_r val=" in line]
+    assert measures and all("targ c0j" in line and "_r val=0.1 fall=1" in line for line in measures)
+
+
+def test_devices_on_the_output_are_probed_with_their_sense():
+    deck = deck_of("EBUFN_2")
+    probes, current = deck.release("Z")
+    assert sorted(probe.split(".")[2] for probe in probes) == ["xnz0", "xnz1", "xpz0", "xpz1"]
+    assert current.count("-@m.xcell.xnz") == 2 and current.count("-@m.xcell.xpz") == 0
+
+
+def test_output_reached_by_something_other_than_a_transistor_is_refused(tmp_path):
+    netlist = tmp_path / "case.spice"
+    netlist.write_text((CASES / "ebufn.spice").read_text().replace(".ends", "R0 Z VGND 1e9\n.ends"))
+    deck = characterise.Deck("case_EBUFN", netlist, TABLE["EBUFN_2"], "ss", (SS_125,), SETTINGS, SETTINGS.loads)
+    with pytest.raises(BuildError, match="R0 on Z is no instance of a kit transistor"):
+        deck.text()
+
+
+# PORTS
+
+def and2_deck(netlist):
+    entry = TABLE["AND2_MT"]
+    return characterise.Deck("mv272__AND2_MT", CASES / netlist, entry, "ss", (SS_125,), SETTINGS, SETTINGS.loads)
+
+
+def test_cell_is_wired_by_the_names_of_its_netlist_ports():
+    line = next(line for line in and2_deck("and2_swapped.spice").text().splitlines() if line.startswith("xcell"))
+    assert line == "xcell b a vgnd vnb vpb vpwr x mv272__AND2_MT"
+
+
+@pytest.mark.parametrize("netlist, message", [
+    ("and2_renamed.spice", "lacks B and has IN, which the cell table does not list"),
+    ("and2_missing.spice", "lacks VNB$"),
+    ("and2_extra.spice", "has EN, which the cell table does not list"),
+    ("and2_twice.spice", "names port A twice"),
+])
+def test_netlist_with_other_ports_stops_the_cell(netlist, message):
+    with pytest.raises(BuildError, match=message):
+        and2_deck(netlist).text()
 
 
 @pytest.mark.parametrize("slow_level", [0, 1])
@@ -265,6 +407,18 @@ def test_missing_or_garbled_corners_fail(tmp_path, text, message):
         characterise.load_corners(path)
 
 
+@pytest.mark.parametrize("case, message", [
+    ("corner_twice", "corner tt_027C_1v80 is given twice"),
+    ("corner_vdd_zero", "corner tt_027C_0v00: vdd 0.0 is not a positive supply"),
+    ("corner_vdd_negative", "corner tt_027C_n1v80: vdd -1.8 is not a positive supply"),
+    ("corner_temp_nan", "corner tt_nan_1v80: temp nan is not a finite temperature"),
+    ("corner_temp_inf", "corner tt_inf_1v80: temp inf is not a finite temperature"),
+])
+def test_corner_that_cannot_be_is_refused(case, message):
+    with pytest.raises(BuildError, match=message):
+        characterise.load_corners(CASES / f"{case}.toml")
+
+
 # CHARACTERISE SECTION
 
 GOOD_SECTION = '''[characterise]
@@ -321,3 +475,58 @@ def test_missing_or_garbled_characterise_section_fails(tmp_path, old, new, messa
     assert GOOD_SECTION.count(old) == 1
     with pytest.raises(BuildError, match=message):
         characterise.load_settings(library_with(tmp_path, GOOD_SECTION.replace(old, new)))
+
+
+# RETRIES
+
+FIGURE = {"q": -1e-14, "w": 0.0, "p": -1.6e-15, "d": 1e-10, "s": 5e-11, "i": -1e-12, "b": 0.0}
+
+
+def stand_in(deck, stops, calls):
+    """A simulator that prints every expected figure, and stops the runs in stops on each call it names."""
+
+    def simulate(folder, deck_name, log_path):
+        text = (folder / deck_name).read_text()
+        calls.append(text)
+        lines = []
+        for line in text.splitlines():
+            if not line.startswith("echo job "):
+                continue
+            job = line.split()[-1]
+            lines.append(f"job {job}")
+            if job in stops.get(len(calls), ()):
+                lines.append("doAnalyses: TRAN:  Timestep too small; time = 7.025e-09, timestep = 2.5e-24")
+                lines.append("tran simulation(s) aborted")
+                continue
+            for name, (kind, wanted) in deck.expected.items():
+                if name.startswith(job) and name[len(job)] in "e_":
+                    shown = wanted if kind in ("temp", "vdd") else FIGURE[name[-1]]
+                    lines.append(f"{name} = {shown}")
+        return "\n".join(lines) + "\n"
+
+    return simulate
+
+
+def inverter_session(tmp_path):
+    entry = TABLE["INV_1"]
+    deck = characterise.Deck("case_INV", CASES / "inverter.spice", entry, "ss", (SS_125,), SETTINGS, SETTINGS.loads)
+    return characterise.Session("case_INV", "ss", tmp_path, deck)
+
+
+def test_stopped_run_is_run_again_alone_at_half_the_step(tmp_path, monkeypatch):
+    session, calls = inverter_session(tmp_path), []
+    monkeypatch.setattr(characterise, "simulate", stand_in(session.deck, {1: {"c0j1"}}, calls))
+    (figures,), _ = characterise.run_session(session)
+    assert len(calls) == 2
+    assert [line for line in calls[1].splitlines() if line.startswith("echo job")] == ["echo job c0j1"]
+    assert "tran 0.5p" in calls[1] and " 0 1p" in calls[1]
+    assert figures.tables[(0, "rise")]["delay"][0][1] == pytest.approx(0.1)
+
+
+def test_run_that_stops_every_time_fails_after_the_stated_retries(tmp_path, monkeypatch):
+    session, calls = inverter_session(tmp_path), []
+    stops = {attempt: {"c0j1"} for attempt in range(1, characterise.RETRIES + 2)}
+    monkeypatch.setattr(characterise, "simulate", stand_in(session.deck, stops, calls))
+    with pytest.raises(BuildError, match=r"c0j1 \(Timestep too small\); still stopped after 2 runs at a halved step"):
+        characterise.run_session(session)
+    assert len(calls) == characterise.RETRIES + 1

@@ -13,6 +13,7 @@ CASES = ROOT / "tests" / "cases" / "kit_compare"
 EXTRACTED = ROOT / "build" / "extracted"
 EBUFN_2 = load_cells(ROOT / "cells" / "cells.toml")["EBUFN_2"]
 TT_27 = characterise.Corner("tt_027C_1v80", "tt", 1.8, 27.0)
+BUFFER = ROOT / "tests" / "cases" / "characterise" / "ebufn.spice"
 
 
 def case(name):
@@ -191,7 +192,7 @@ def test_failed_simulation_of_ours_fails_every_delay_figure():
 # ONE-POINT DECK
 
 def test_one_point_deck_has_the_slew_and_load_without_the_drive():
-    deck = kit_compare.one_point_deck("mv272__EBUFN_2", case("case_kit"), EBUFN_2, TT_27, 2.0)
+    deck = kit_compare.one_point_deck("case_EBUFN", BUFFER, EBUFN_2, TT_27, 2.0)
     text = deck.text()
     assert EBUFN_2["drive"] == 2
     # The output capacitance run alone has no load
@@ -201,7 +202,7 @@ def test_one_point_deck_has_the_slew_and_load_without_the_drive():
 
 
 def test_one_point_deck_keeps_the_corner_checks_of_the_log():
-    deck = kit_compare.one_point_deck("mv272__EBUFN_2", case("case_kit"), EBUFN_2, TT_27, 2.0)
+    deck = kit_compare.one_point_deck("case_EBUFN", BUFFER, EBUFN_2, TT_27, 2.0)
     deck.text()
     checks = {kind: wanted for kind, wanted in deck.expected.values() if kind in ("temp", "vdd")}
     assert checks == {"temp": 27.0, "vdd": 1.8}
@@ -209,13 +210,13 @@ def test_one_point_deck_keeps_the_corner_checks_of_the_log():
 
 
 def test_delays_of_a_missing_netlist_fail_before_simulating(tmp_path):
-    with pytest.raises(BuildError, match="extracted netlist not found"):
+    with pytest.raises(BuildError, match="cell netlist not found"):
         kit_compare.edge_delays("case_absent", case("case_absent"), EBUFN_2, "Z", TT_27, 2.0, tmp_path)
     assert not any(tmp_path.iterdir())
 
 
 def test_delays_of_a_netlist_with_other_ports_fail(tmp_path):
-    with pytest.raises(BuildError, match="are not those of the cell table"):
+    with pytest.raises(BuildError, match="subcircuit case_kit lacks TE_B Z and has Y, which the cell table does not list"):
         kit_compare.edge_delays("case_kit", case("case_kit"), EBUFN_2, "Z", TT_27, 2.0, tmp_path)
 
 
