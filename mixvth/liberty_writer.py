@@ -1,7 +1,8 @@
+import math
 import re
 
 from mixvth import arcs as arc_plan
-from mixvth.cells import BODIES, RAILS
+from mixvth.cells import BODIES, RAILS, evaluate
 from mixvth.errors import BuildError
 
 PG_TYPES = {
@@ -42,6 +43,57 @@ def _check_grid(grid, cell, what):
     for row in rows:
         if any(value is None for value in row):
             raise BuildError(f"{cell}: {what} has a grid point that was not measured")
+
+
+# LIMITS
+
+def limits(loads, transitions, limit, own=0.0, where="output"):
+    """max_capacitance and max_transition of an output, the way the kit writes them.
+
+    The limit load is where the slowest transition over every table and slew first
+    reaches the limit, on straight lines between load points, and max_transition is
+    the slowest transition up to that load. A three-state output has its own
+    capacitance taken off the load, as each three-state output of the kit has.
+    """
+    loads = list(loads)
+    if len(loads) < 2 or any(not math.isfinite(load) or load <= 0 for load in loads) or loads != sorted(set(loads)):
+        raise BuildError(f"{where}: load index {loads} is not two or more rising positive loads")
+    if not transitions:
+        raise BuildError(f"{where}: has no transition table to take limits from")
+
+    # Slowest transition at each load
+    slowest = [0.0] * len(loads)
+    for table, grid in enumerate(transitions):
+        if not grid:
+            raise BuildError(f"{where}: transition table {table} is empty")
+        for row in grid:
+            if not isinstance(row, (list, tuple)) or len(row) != len(loads):
+                raise BuildError(
+                    f"{where}: transition table {table} has a row {row} where {len(loads)} loads need entries")
+            for index, value in enumerate(row):
+                number = isinstance(value, (int, float)) and not isinstance(value, bool)
+                if not number or not math.isfinite(value) or value <= 0:
+                    raise BuildError(f"{where}: transition table {table} holds {value}, which is no transition")
+                slowest[index] = max(slowest[index], value)
+
+    # Load at the limit
+    if slowest[0] > limit:
+        raise BuildError(f"{where}: transition {slowest[0]:g} ns at the first load {loads[0]:g} pF "
+                         f"is past the limit of {limit:g} ns")
+    reach = next((index for index, value in enumerate(slowest) if value >= limit), None)
+    if reach is None:
+        raise BuildError(f"{where}: transition reaches {slowest[-1]:g} ns at the last load {loads[-1]:g} pF, "
+                         f"short of the limit of {limit:g} ns; extend the load index")
+    if reach == 0:
+        load, reached = loads[0], slowest[0]
+    else:
+        low, high = slowest[reach - 1], slowest[reach]
+        share = (limit - low) / (high - low)
+        load = loads[reach - 1] + share * (loads[reach] - loads[reach - 1])
+        reached = max(slowest[:reach] + [low + share * (high - low)])
+    if load - own <= 0:
+        raise BuildError(f"{where}: own capacitance {own:g} pF is not below the limit load {load:g} pF")
+    return load - own, reached
 
 
 # HEADER
@@ -152,28 +204,41 @@ def cell_lines(figures, area, slews):
         lines.append("        }")
 
     for output in entry["outputs"]:
+        enable = entry.get("three_state", {}).get(output)
+        own = 0.0
+        if enable:
+            off = figures.output_capacitance.get(output)
+            if not off:
+                raise BuildError(f"{cell}: three-state output {output} has no measured capacitance")
+            own = (off["rise"] + off["fall"]) / 2
+        groups = []
+        for index, arc in enumerate(figures.arcs):
+            if arc.output == output:
+                groups += _timing_lines(figures, index, arc, slews, loads)
+        for index, arc in enumerate(figures.arcs):
+            if arc.output == output and arc.kind != arc_plan.DISABLE:
+                groups += _power_lines(figures, index, arc, slews, loads)
+
+        transitions = [
+            figures.tables[(index, edge)]["slew"]
+            for index, arc in enumerate(figures.arcs) if arc.output == output and arc.kind != arc_plan.DISABLE
+            for edge in ("rise", "fall")
+        ]
+        most_load, most_transition = limits(loads, transitions, slews[-1], own, f"{cell}: output {output}")
         lines += [
             f"        pin (\"{output}\") {{",
             "            direction : output;",
             *related,
             f"            function : \"{_liberty_expression(entry['function'][output])}\";",
-            f"            max_capacitance : {CAPACITANCE.format(loads[-1])};",
+            f"            max_capacitance : {CAPACITANCE.format(most_load)};",
+            f"            max_transition : {TIME.format(most_transition)};",
         ]
-        enable = entry.get("three_state", {}).get(output)
         if enable:
-            off = figures.output_capacitance.get(output)
-            if not off:
-                raise BuildError(f"{cell}: three-state output {output} has no measured capacitance")
             lines += [
                 f"            three_state : \"{_liberty_expression(enable)}\";",
-                f"            capacitance : {CAPACITANCE.format((off['rise'] + off['fall']) / 2)};",
+                f"            capacitance : {CAPACITANCE.format(own)};",
             ]
-        for index, arc in enumerate(figures.arcs):
-            if arc.output == output:
-                lines += _timing_lines(figures, index, arc, slews, loads)
-        for index, arc in enumerate(figures.arcs):
-            if arc.output == output and arc.kind != arc_plan.DISABLE:
-                lines += _power_lines(figures, index, arc, slews, loads)
+        lines += groups
         lines.append("        }")
     lines.append("    }")
     return lines
@@ -234,18 +299,33 @@ def _power_lines(figures, index, arc, slews, loads):
 
 
 def _power_group(figures, arc, level, rise, fall, slews, loads):
-    """Energy of an enable pin at one data level: enabling to it and disabling from it."""
-    data = [pin for pin in figures.entry["inputs"] if pin != arc.pin]
-    if len(data) != 1:
-        raise BuildError(f"{figures.cell}: enable energy is written for one data input, not {len(data)}")
-    condition = data[0] if level else f"!{data[0]}"
+    """Energy of an enable pin at one output level: enabling to it and disabling from it."""
     lines = ["            internal_power () {", f"                related_pin : \"{arc.pin}\";",
-             f"                when : \"{condition}\";"]
+             f"                when : \"{_level_condition(figures, arc, level)}\";"]
     for edge, grid in (("rise", rise), ("fall", fall)):
         _check_grid(grid, figures.cell, f"{arc.pin} {edge} energy")
         lines += _table(f"{edge}_power", "energy_template", slews, loads, grid, ENERGY, " " * 16)
     lines.append("            }")
     return lines
+
+
+def _level_condition(figures, arc, level):
+    """The side state of an enable arc in which the enabled output is at this level."""
+    entry, cell = figures.entry, figures.cell
+    data = [pin for pin in entry["inputs"] if pin != arc.pin]
+    if len(data) != 1:
+        raise BuildError(f"{cell}: enable energy of {arc.pin} is written for one data input, not {len(data)}")
+    function, enable = entry["function"][arc.output], entry["three_state"][arc.output]
+    found = []
+    for side in arc.sides:
+        for on in (0, 1):
+            levels = dict(side, **{arc.pin: on})
+            if not evaluate(enable, levels) and int(evaluate(function, levels)) == level:
+                found.append(side)
+    if len(found) != 1:
+        raise BuildError(f"{cell}: {len(found)} side states of {arc.pin} drive {arc.output} to {level}, "
+                         f"so its enable energy at {level} has no single condition")
+    return arc_plan.condition(found[0])
 
 
 # LIBRARY

@@ -1,3 +1,4 @@
+import math
 import re
 import shutil
 import subprocess
@@ -5,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from mixvth import cells, liberty, views
+from mixvth import arcs, cells, characterise, liberty, liberty_writer, views
 from mixvth.errors import BuildError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -14,6 +15,10 @@ INVERTER = CASES / "inverter.lib"
 MUX = CASES / "mux.lib"
 THREE_STATE = CASES / "three_state.lib"
 POINT = (1, 2)
+
+# Output pins of inv_1, and2_1 and ebufn_2 copied from the kit's
+# $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+KIT = ROOT / "tests" / "fixtures" / "kit_transitions.lib"
 
 
 @pytest.fixture(scope="module")
@@ -461,3 +466,244 @@ def test_three_state_output_leaves_and_enters_z_after_its_delays(table, tmp_path
     assert [level for level, _ in after_start] == ["1", "z", "0", "z"]
     for (_, time), expected in zip(after_start, (1 + tz1, 3 + t1z, 7 + tz0, 9 + t0z)):
         assert time == pytest.approx(expected, abs=1e-6)
+
+
+# WRITTEN CELLS
+
+CORNER = characterise.Corner("tt_027C_1v80", "tt", 1.8, 27.0)
+SLEWS = (0.01, 0.1, 0.5)
+LOADS = (0.001, 0.01, 0.1)
+
+# The slowest transition reaches the 0.5 ns limit, the last slew, at
+# 0.01 + (0.5 - 0.2) / (1.0 - 0.2) * (0.1 - 0.01) = 0.04375 pF.
+TRANSITIONS = [0.05, 0.2, 1.0]
+LIMIT_LOAD = 0.04375
+
+
+def grid(value):
+    return [[value] * len(LOADS) for _ in SLEWS]
+
+
+def figures_of(entry, name):
+    """Figures of a cell with every table filled, to be changed by each test."""
+    planned = arcs.plan(entry)
+    tables = {}
+    for index, arc in enumerate(planned):
+        for edge in ("rise", "fall"):
+            transition = [[None] * len(LOADS) for _ in SLEWS] if arc.kind == arcs.DISABLE else [
+                list(TRANSITIONS) for _ in SLEWS]
+            tables[(index, edge)] = {"delay": grid(0.05), "slew": transition, "energy": grid(0.001)}
+    vectors = [tuple(vector.items()) for vector in arcs.vectors(entry["inputs"])]
+    return characterise.Figures(
+        f"mv272__{name}", entry, CORNER, planned, LOADS, tables,
+        capacitance={pin: {"rise": 0.002, "fall": 0.002} for pin in entry["inputs"]},
+        output_capacitance={output: {"rise": 0.003, "fall": 0.003} for output in entry.get("three_state", {})},
+        leakage={vector: 1.0 for vector in vectors},
+    )
+
+
+def written(figures):
+    text = liberty_writer.library_text("case", CORNER, SLEWS, [figures], {figures.cell: 1.0}, "case")
+    return liberty.cell(liberty.parse(text, "case.lib"), figures.cell)
+
+
+# ENABLE ENERGY
+
+def enable_energies(figures, pin):
+    """Distinct energies of the enable arc of pin and its disable, by output edge."""
+    index = {arc.kind: position for position, arc in enumerate(figures.arcs) if arc.pin == pin}
+    energies = {("enable", "rise"): 0.011, ("enable", "fall"): 0.022, ("disable", "rise"): 0.033,
+                ("disable", "fall"): 0.044}
+    for (kind, edge), energy in energies.items():
+        figures.tables[(index[arcs.ENABLE if kind == "enable" else arcs.DISABLE], edge)]["energy"] = grid(energy)
+
+
+def enable_groups(cell, output, pin):
+    """when of each internal_power group of the enable pin, with its rise and fall energy."""
+    groups = {}
+    for group in liberty.pins(cell)[output].subgroups("internal_power"):
+        if group.value("related_pin") == pin:
+            rise, fall = (group.subgroups(kind)[0].table.values[0][0] for kind in ("rise_power", "fall_power"))
+            groups[group.value("when")] = (rise, fall)
+    return groups
+
+
+@pytest.fixture(scope="module")
+def made_up():
+    return cells.load(CASES / "three_state_cells.toml")
+
+
+def test_inverting_three_state_cell_takes_each_when_from_the_data_that_gives_the_level(made_up):
+    figures = figures_of(made_up["EINVP_1"], "EINVP_1")
+    enable_energies(figures, "TE")
+
+    # Z is 1 when A is 0: enabling to 1 and disabling from 1 go under !A.
+    assert enable_groups(written(figures), "Z", "TE") == {"!A": (0.011, 0.044), "A": (0.033, 0.022)}
+
+
+def test_ebufn_2_enable_energy_at_level_one_is_when_a():
+    entry = cells.load(ROOT / "cells" / "cells.toml")["EBUFN_2"]
+    figures = figures_of(entry, "EBUFN_2")
+    enable_energies(figures, "TE_B")
+    assert enable_groups(written(figures), "Z", "TE_B") == {"A": (0.011, 0.044), "!A": (0.033, 0.022)}
+
+
+def test_output_level_that_no_data_state_gives_is_refused(made_up):
+    figures = figures_of(made_up["EHIGH_1"], "EHIGH_1")
+    with pytest.raises(BuildError, match="mv272__EHIGH_1: 2 side states of TE drive Z to 1, .* no single condition"):
+        written(figures)
+
+
+def test_enable_energy_with_two_data_inputs_is_refused(made_up):
+    figures = figures_of(made_up["EAND2_1"], "EAND2_1")
+    with pytest.raises(BuildError, match="mv272__EAND2_1: enable energy of TE_B is written for one data input, not 2"):
+        written(figures)
+
+
+# LIMITS
+
+def test_limit_load_by_hand():
+    assert liberty_writer.limits(LOADS, [[TRANSITIONS]], 0.5) == (pytest.approx(LIMIT_LOAD), pytest.approx(0.5))
+
+
+@pytest.mark.parametrize("last, reaches", [(0.500001, True), (0.5, True), (0.499999, False)])
+def test_transition_just_past_and_short_of_the_limit_at_the_last_load(last, reaches):
+    transitions = [[[0.05, 0.2, last]]]
+    if reaches:
+        load, transition = liberty_writer.limits(LOADS, transitions, 0.5)
+        assert load == pytest.approx(0.01 + 0.3 / (last - 0.2) * 0.09) and 0.0999 < load <= 0.1
+        assert transition == pytest.approx(0.5)
+    else:
+        with pytest.raises(BuildError, match="reaches 0.499999 ns at the last load 0.1 pF, short of the limit"):
+            liberty_writer.limits(LOADS, transitions, 0.5)
+
+
+@pytest.mark.parametrize("first, passes", [(0.499999, True), (0.500001, False)])
+def test_transition_just_short_of_and_past_the_limit_at_the_first_load(first, passes):
+    transitions = [[[first, 0.6, 1.0]]]
+    if passes:
+        load, _ = liberty_writer.limits(LOADS, transitions, 0.5)
+        assert load == pytest.approx(0.001 + 1e-6 / (0.6 - first) * 0.009) and 0.001 < load < 0.00101
+    else:
+        with pytest.raises(BuildError, match="transition 0.500001 ns at the first load 0.001 pF is past the limit"):
+            liberty_writer.limits(LOADS, transitions, 0.5)
+
+
+def test_transition_at_the_limit_at_the_first_load_gives_the_first_load():
+    assert liberty_writer.limits(LOADS, [[[0.5, 0.6, 1.0]]], 0.5) == (0.001, 0.5)
+
+
+SLOW = [[0.05, 0.2, 1.0], [0.05, 0.3, 0.7]]
+
+
+@pytest.mark.parametrize("transitions", [
+    [[SLOW[0]], [SLOW[1]]],
+    [[SLOW[1]], [SLOW[0]]],
+    [SLOW],
+    [SLOW[::-1]],
+], ids=["first table slower at the last load", "second table slower at the last load",
+        "first row slower at the last load", "second row slower at the last load"])
+def test_limit_takes_the_slowest_table_and_row_at_each_load_in_either_order(transitions):
+    # Slowest at each load 0.05, 0.3, 1.0, which reaches 0.5 at 0.01 + 0.2 / 0.7 * 0.09.
+    load, _ = liberty_writer.limits(LOADS, transitions, 0.5)
+    assert load == pytest.approx(0.01 + 0.2 / 0.7 * 0.09)
+
+
+def test_own_capacitance_comes_off_the_limit_load():
+    load, _ = liberty_writer.limits(LOADS, [[TRANSITIONS]], 0.5, own=0.00375)
+    assert load == pytest.approx(0.04)
+
+
+@pytest.mark.parametrize("own", [0.001, 0.0011])
+def test_own_capacitance_at_or_past_the_limit_load_is_refused(own):
+    with pytest.raises(BuildError, match=f"own capacitance {own:g} pF is not below the limit load 0.001 pF"):
+        liberty_writer.limits(LOADS, [[[0.5, 0.6, 1.0]]], 0.5, own=own)
+
+
+GARBLED_LIMITS = {
+    "no table": (LOADS, [], "has no transition table"),
+    "empty table": (LOADS, [[]], "transition table 0 is empty"),
+    "unmeasured point": (LOADS, [[[0.05, None, 1.0]]], "transition table 0 holds None"),
+    "not a number": (LOADS, [[[0.05, math.nan, 1.0]]], "transition table 0 holds nan"),
+    "negative transition": (LOADS, [[TRANSITIONS], [[0.05, -0.2, 1.0]]], "transition table 1 holds -0.2"),
+    "text entry": (LOADS, [[[0.05, "0.2", 1.0]]], "transition table 0 holds 0.2, which is no transition"),
+    "short row": (LOADS, [[[0.05, 0.2]]], r"has a row \[0.05, 0.2\] where 3 loads need entries"),
+    "missing row": (LOADS, [[TRANSITIONS, None]], "has a row None where 3 loads need entries"),
+    "falling loads": ((0.01, 0.001, 0.1), [[TRANSITIONS]], "is not two or more rising positive loads"),
+    "one load": ((0.1,), [[[1.0]]], "is not two or more rising positive loads"),
+}
+
+
+@pytest.mark.parametrize("case", GARBLED_LIMITS, ids=list(GARBLED_LIMITS))
+def test_garbled_or_missing_transition_table_fails(case):
+    loads, transitions, message = GARBLED_LIMITS[case]
+    with pytest.raises(BuildError, match=message):
+        liberty_writer.limits(loads, transitions, 0.5, where="mv272__INV_1: output Y")
+
+
+def test_written_output_limits_are_the_hand_values(made_up):
+    inverter = written(figures_of(cells.load(CASES / "cells.toml")["INV_1"], "INV_1"))
+    three_state = written(figures_of(made_up["EINVP_1"], "EINVP_1"))
+    assert [liberty.pins(inverter)["Y"].value(name) for name in ("max_capacitance", "max_transition")] == [
+        "0.043750", "0.50000"]
+    # Own capacitance 3 fF off the limit load
+    assert [liberty.pins(three_state)["Z"].value(name) for name in ("max_capacitance", "max_transition")] == [
+        "0.040750", "0.50000"]
+
+
+def test_writer_names_the_output_whose_table_stops_short():
+    figures = figures_of(cells.load(CASES / "cells.toml")["INV_1"], "INV_1")
+    figures.tables[(0, "fall")]["slew"] = [[0.05, 0.2, 0.3] for _ in SLEWS]
+    figures.tables[(0, "rise")]["slew"] = [[0.05, 0.2, 0.3] for _ in SLEWS]
+    with pytest.raises(BuildError, match="mv272__INV_1: output Y: transition reaches 0.3 ns at the last load"):
+        written(figures)
+
+
+def test_writer_refuses_an_output_without_its_transition_table():
+    figures = figures_of(cells.load(CASES / "cells.toml")["INV_1"], "INV_1")
+    del figures.tables[(0, "rise")]
+    with pytest.raises(BuildError, match=r"mv272__INV_1: arc A to Y \(combinational\) has no rise table"):
+        written(figures)
+
+
+# KIT LIMITS
+
+# The kit's last load takes and2_1 and ebufn_2 0.7 % and 1.0 % past 1.5 ns, which
+# moves a load found at 1.5 ns by up to 1.2 %.
+KIT_TOLERANCE = 0.015
+
+
+def kit_limits(cell_name):
+    library = liberty.read(KIT)
+    pin, = liberty.cell(library, f"sky130_fd_sc_hd__{cell_name}").subgroups("pin")
+    tables = [group.table for timing in pin.subgroups("timing") for group in timing.groups
+              if group.kind in ("rise_transition", "fall_transition") and len(group.table.indices) == 2]
+    found = liberty_writer.limits(tables[0].indices[1], [table.values for table in tables],
+                                  float(library.value("default_max_transition")), float(pin.value("capacitance") or 0))
+    return found, (float(pin.value("max_capacitance")), float(pin.value("max_transition")))
+
+
+@pytest.mark.parametrize("cell_name", [
+    pytest.param("inv_1", marks=pytest.mark.xfail(
+        strict=True, raises=BuildError,
+        reason="the kit's inv_1 tables stop at 1.49835 ns, short of its 1.5 ns default_max_transition, "
+               "and our rule refuses a table that does not reach the limit")),
+    "and2_1",
+    "ebufn_2",
+])
+def test_kit_limits_follow_from_its_transition_tables(cell_name):
+    (load, transition), (kit_load, kit_transition) = kit_limits(cell_name)
+    assert load == pytest.approx(kit_load, rel=KIT_TOLERANCE)
+    assert transition == pytest.approx(kit_transition, rel=KIT_TOLERANCE)
+
+
+# LEAKAGE
+
+@pytest.mark.parametrize("low, high", [(1.0, 3.0), (3.0, 1.0)])
+def test_cell_leakage_is_the_mean_of_the_states_in_either_order(low, high):
+    figures = figures_of(cells.load(CASES / "cells.toml")["INV_1"], "INV_1")
+    figures.leakage = {(("A", 0),): low, (("A", 1),): high}
+    cell = written(figures)
+    assert float(cell.value("cell_leakage_power")) == 2.0
+    assert {group.value("when"): float(group.value("value")) for group in cell.subgroups("leakage_power")} == {
+        "!A": low, "A": high}

@@ -22,7 +22,7 @@ grid, the maximum time step and the table point of the Verilog delays are in the
 | setting | row272 (mv272, mv272b) |
 | --- | --- |
 | input slews, 20 % to 80 % of a straight ramp | 0.01, 0.04, 0.15, 0.5, 1.5 ns |
-| output loads at drive 1 | 0.5, 2, 6.5, 20, 60 fF |
+| output loads at drive 1 | 0.5, 2, 10, 50, 200 fF |
 | maximum time step | 2 ps |
 | specify point (slew index, load index) | (1, 1) |
 | corner of the specify delays | tt_027C_1v80 |
@@ -52,8 +52,8 @@ settle, and every edge of a run is measured in its own window.
 The Liberty takes the greatest energy over the side states of an arc. A disable
 edge is timed under the pull, so its energy comes from the disable at the start
 of the enable run, where no pull is on. The energy of an enable pin is written
-by data level: with the data at 1, rise_power is the enable to 1 and fall_power
-the disable from 1.
+by output level: for level 1, rise_power is the enable to 1 and fall_power the
+disable from 1, under the data state that drives the output to 1.
 
 A disabled output has no transition of its own. The disable arcs carry a scalar
 transition of 0, as OpenSTA wants one. signoff does not simulate disable arcs,
@@ -88,6 +88,54 @@ rebuilt check holds the two within 1 %.
 
 The Verilog views take their `specify` delays from the tt_027C_1v80 Liberty at
 the specify point. `doc/generator.md` gives the module paths.
+
+### Limits
+
+Each output carries a `max_capacitance` and a `max_transition` made the way the
+kit makes them. `max_capacitance` is the load at which the slowest transition of
+the output, over all its arcs, edges and input slews, first reaches the
+library's `default_max_transition`, the last slew of 1.5 ns. We draw a straight
+line between the two load points around it, and a three-state output has its
+own capacitance taken off. `max_transition` is the slowest transition at that
+load, which is the limit itself. The writer stops on an output whose slowest
+transition stays below the limit at the last load or is past it at the first.
+Input pins keep `max_transition` at the last slew.
+
+We read the rule from the kit's `sky130_fd_sc_hd__tt_025C_1v80.lib`. In each of
+its 451 outputs with transition tables, `max_transition` is the largest entry of
+those tables, and `max_capacitance` is the last load point, less the pin's own
+capacitance in the 13 three-state outputs. The kit ends its load axis near the
+1.5 ns crossing rather than on it, and the largest transition of 438 of the 451
+outputs lies between 1.45 and 1.55 ns. On the kit's tables our rule lands within
+1.2 % of the figures of and2_1 and ebufn_2, and it refuses inv_1, whose tables
+stop at 1.498 ns. `tests/test_liberty.py` keeps inv_1 as a listed miss. The
+kit's ss_100C_1v60 Liberty runs its load axis past the limit and puts
+`max_capacitance` inside it, and we have not worked out that rule.
+
+Where the slowest transition bends upwards between two load points, the straight
+line lies above it and the limit errs low. For INV_1 at tt, a plain ngspice deck
+with the written 135.9 fF load gave a slowest transition of 1.453 ns. That deck
+is not committed.
+
+`cell_leakage_power` is the mean of the `leakage_power` groups, one for each
+input vector. The kit states the mean too, within 0.01 % in 415 of its 416 cells
+with leakage groups at tt_025C_1v80 and in all 416 at ss_100C_1v60.
+
+The figures below come from `taskset -c 6,7 make liberty LIB=mv272` with the
+loads of the settings table, whose characterisation took 319 s on two cores.
+The loads that ended at 60 fF took 213 s on the same cores and netlists, and the
+writer now refuses them, because INV_1 reaches only 0.762 ns there.
+
+| cell | max_capacitance tt (fF) | max_capacitance ss (fF) | max_transition tt and ss (ns) | kit cell | kit max_capacitance (fF) | kit max_transition (ns) |
+| --- | --- | --- | --- | --- | --- | --- |
+| INV_1 | 135.9 | 102.8 | 1.500 | inv_1 | 181.3 | 1.498 |
+| AND2_MT | 141.6 | 107.0 | 1.500 | and2_1 | 158.4 | 1.510 |
+| MUX2_TG | 141.6 | 106.9 | 1.500 | mux2_1 | 173.0 | 1.504 |
+| EBUFN_2 | 280.3 | 210.9 | 1.500 | ebufn_2 | 125.4 | 1.515 |
+
+The kit's figures are at tt_025C_1v80. INV_1, AND2_MT and MUX2_TG fall short of
+the kit because their output stages rise slower. At the fastest slew INV_1 rises
+at about 10.5 ns/pF against 8.1 ns/pF for inv_1.
 
 ## Checks of the figures
 
