@@ -1,4 +1,6 @@
+import os
 import re
+from pathlib import Path
 
 import pytest
 
@@ -76,7 +78,7 @@ def test_disable_delay_against_a_second_simulation(second_simulation, level, edg
 x0 held gate {rail} {rail} sky130_fd_pr__{device} w={width} l=0.15
 x1 held gate {rail} {rail} sky130_fd_pr__{device} w={width} l=0.15
 vheld held 0 {held}
-.dc vgate 0 {vdd} 0.0005
+.dc vgate {on} {vdd - on} {0.0005 if on == 0 else -0.0005}
 """
     before = second_simulation(netlist, devices + f".meas dc before find i(vheld) at={on}\n", ["before"], vdd)["before"]
     assert (before > 0) == bool(level), f"the devices drive {before} A at the start"
@@ -100,3 +102,31 @@ def test_disable_delays_do_not_follow_the_load():
         _, _, rows = liberty_table("mv272__EBUFN_2", f"cell_{edge}", "three_state_disable")
         for row in rows:
             assert max(row) - min(row) <= 0.002, (edge, row)
+
+
+# LIMITS AGAINST THE KIT
+
+KIT_LIBERTY = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "lib" \
+    / "sky130_fd_sc_hd__tt_025C_1v80.lib"
+SHORT = "signoff/pending, plan:liberty:max_capacitance: the output rises slower than the kit's"
+
+
+def max_capacitance(path, cell, pin):
+    text = path.read_text()
+    start = text.index(f'cell ("{cell}")')
+    body = text[start:text.find("\n    cell (", start + 1)]
+    block = body[body.index(f'pin ("{pin}")'):]
+    return float(re.search(r"max_capacitance : ([\d.]+)", block).group(1))
+
+
+@pytest.mark.built
+@pytest.mark.parametrize("ours, kit, pin", [
+    pytest.param("INV_1", "inv_1", "Y", marks=pytest.mark.xfail(strict=True, reason=SHORT)),
+    pytest.param("AND2_MT", "and2_1", "X", marks=pytest.mark.xfail(strict=True, reason=SHORT)),
+    pytest.param("MUX2_TG", "mux2_1", "X", marks=pytest.mark.xfail(strict=True, reason=SHORT)),
+    ("EBUFN_2", "ebufn_2", "Z"),
+])
+def test_max_capacitance_is_no_smaller_than_the_kit_cells(ours, kit, pin):
+    if not KIT_LIBERTY.exists():
+        pytest.fail(f"{KIT_LIBERTY} is missing")
+    assert max_capacitance(LIBERTY, f"mv272__{ours}", pin) >= max_capacitance(KIT_LIBERTY, f"sky130_fd_sc_hd__{kit}", pin)
