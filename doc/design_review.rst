@@ -79,6 +79,52 @@ These are the findings of the design review of the architecture. Each row gives 
 
 Figure 4 is that of "Leakage Power Reduction Method for Dual-Rail Four-Phase Asynchronous Circuits Using Multi-Vth Transistors", section 3.2, with a power switch on every ground line of an inverter chain.
 
+Findings S1 to S5
+-----------------
+
+These are the findings of the review of the built source library, with one reader each for layout, characterisation and bad input. Issue 16 repairs S1 to S3. Each row gives the fix now in the build and the test or run that judges it, or names the part that is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 14 22 6 28 26
+
+   * - ID
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - S1
+     - Disable delays time the pull, not the driver.
+     - A 10 kohm pull switched on at the enable edge moves a held-on EBUFN_2 output to 1.418 V by itself. A deck whose driver is never released reads 24.9 ps where the Liberty had 24.86 ps (tt, 0.15 ns, 13 fF), the ss disable reads faster than the tt one, and the second deck used the same pull.
+     - high
+     - A stiff source holds the enabled output 10 % of the supply off its rail from one period before the edge, and the delay runs to the channel current of the output devices falling to 10 % of its held value (``doc/characterisation.md``, Disable delays). The plan's wording of a pull and a voltage move stays open in ``signoff/pending`` as plan:text:disable_definition.
+     - ``tests/test_disable.py``: a buffer whose enable reaches no predriver never meets the target on either edge, and the buffer of ``cells/src/EBUFN_2.cdl`` meets it. ``tests/test_built.py``, test_disable_delay_against_a_second_simulation: a DC sweep of copies of the output devices and the cell's own gate node give each edge within 5 % or 2 ps. ``signoff run signoff/mv272.toml`` at commit 9690fe3 passes liberty and arcs on the rebuilt Liberty. Its arcs check does not simulate disable arcs.
+   * - S2
+     - The characteriser wires the cell by the cell table's port order.
+     - With A and B swapped in the ``.subckt`` line of the extracted AND2_MT, characterisation exits 0 and each pin carries the other's capacitance.
+     - high
+     - The deck reads the ports from the netlist's ``.subckt`` line and wires them by name. A netlist that lacks a port, has another or names one twice stops the cell with the ports named. ``mixvth kit-compare`` takes the same deck.
+     - ``tests/test_characterise.py``, test_cell_is_wired_by_the_names_of_its_netlist_ports and test_netlist_with_other_ports_stops_the_cell, on the netlists ``tests/cases/characterise/and2_*.spice``. ``tests/test_kit_compare.py``, test_delays_of_a_netlist_with_other_ports_fail.
+   * - S3
+     - Impossible corners and figures pass.
+     - A corner name given twice writes the ss figures into ``tt_027C_1v80.lib``. A delay of -50 ps from a stand-in simulator is written into the Liberty, the kit comparison passes a ratio of -3.38, and ngspice's "Timestep too small" is read as ``out of interval``.
+     - medium
+     - ``load_corners`` refuses a name given twice, a vdd at or below 0 and a temperature that is not finite. A transition at or below 0, a figure that is not finite, a delay earlier than the input starts to move and a held disable current of the wrong sense stop the session. The kit comparison takes ratios only of positive delays. A run stopped by "Timestep too small" is named and run again at half the step, at most twice.
+     - ``tests/test_characterise.py``: test_corner_that_cannot_be_is_refused on ``tests/cases/characterise/corner_*.toml``, test_delay_before_the_input_moves_is_refused, test_transition_at_or_below_zero_is_refused, test_figure_beyond_a_float_fails, test_held_current_of_the_wrong_sense_is_refused, test_timestep_too_small_is_named_with_its_run on ``log_timestep.out``, and the two retry tests with a stand-in simulator. ``tests/test_kit_compare.py``: test_spread_of_delays_not_both_positive_is_refused and the tests after it.
+   * - S4
+     - The retargeter cannot start from the generator's compactor.
+     - Untagged rectangles from a GDS give ``poly.4: diff of Y at e0 and poly of A at e1 overlap in both axes`` in ``build_constraints``, which solves x only. ``recover.compare`` returns no device pairing, and extracted inner nets are unnamed.
+     - high
+     - The plan's retargeter compactor works on recovered rectangles in both axes and shares the graph and the solver, and recovery returns the device cross-reference.
+     - Not built yet: the recovery pairing of issue 18 and the compactor in both axes of issue 19.
+   * - S5
+     - Characterisation cannot fit the plan's corners in CI.
+     - At a 2 ps maximum step MUX2_TG takes 65 s a corner. mv12t's 15 cells at six corners on 7 by 7, with mv272 and mv272b, extrapolate to about 107 core-minutes.
+     - medium
+     - A time step fine at the edges and coarse in the settle tails, held to the 2 ps reference on one cell at every table point.
+     - Not built yet: the time step and the budget table of issue 17. The loads of issue 16 reach 200 fF at drive 1 and made the mv272 characterisation slower to 328 s on two cores at commit 9690fe3, which stands in ``signoff/pending`` as plan:budget:mv272_characterisation.
+
 What the mv272 items judge for R3 and R6
 ----------------------------------------
 
@@ -156,7 +202,7 @@ Antenna figures in the LEF
 State of the build
 ------------------
 
-The first slice (issue 2), its repairs (issue 8), the characterisation of the source cells (issue 3) and their redraw to the kit's density (issue 9) built these parts, and nothing else.
+The first slice (issue 2), its repairs (issue 8), the characterisation of the source cells (issue 3), their redraw to the kit's density (issue 9) and the repairs of the second review (issue 16) built these parts, and nothing else.
 
 - The rule table, ``mixvth.rules``.
 - The templates ``templates/row272.toml`` and ``templates/track12.toml``.

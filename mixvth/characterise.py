@@ -234,6 +234,7 @@ class Deck:
         self.arcs, self.jobs = jobs_of(entry, len(settings.slews))
         self.netlist = Path(netlist)
         self.expected = {}
+        self.steps = {}
         self._releases = {}
 
     def release(self, output):
@@ -366,7 +367,7 @@ class Deck:
             lines.append(f"alter @vhold_gate_{node}[pwl] = {_pwl(gate)}")
             lines.append(f"alter @vhold_level_{node}[pwl] = {_pwl(level)}")
 
-        step = self.settings.max_step_ps * getattr(self, "steps", {}).get((corner_index, job_index), 1.0)
+        step = self.settings.max_step_ps * self.steps.get((corner_index, job_index), 1.0)
         lines += [
             f"tran {step / 2:g}p {stop:.6g}n 0 {step:g}p",
             f"meas tran {prefix}_t avg v(sensed_temp)",

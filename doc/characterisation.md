@@ -17,7 +17,16 @@ Each session prints its cell, process, run count and time.
 
 The corners are the `[[corner]]` entries of `signoff/LIB.limits.toml`. The
 grid, the maximum time step and the table point of the Verilog delays are in the
-`[characterise]` section of the library's template.
+`[characterise]` section of the library's template. A corner name given twice,
+a vdd at or below 0 and a temperature that is not finite stop the build with the
+corner named, because the second of two equal names would overwrite the first
+one's Liberty file.
+
+The deck reads the ports of the cell from the `.subckt` line of its netlist and
+wires each port to the node of that name, in the netlist's order. A netlist that
+lacks a port of the cell table, has one that the table does not list, or names
+one twice stops the cell with those ports named. `mixvth kit-compare` takes the
+same deck, so the kit's cells are wired by name too.
 
 | setting | row272 (mv272, mv272b) |
 | --- | --- |
@@ -42,23 +51,52 @@ settle, and every edge of a run is measured in its own window.
 | transition | output from 20 % to 80 % of the supply, or back |
 | arc with several side states | each side state in a run of its own, and the table takes the slowest at each grid point, with the transition of that run |
 | three-state enable | the output is driven to the other rail, disabled, its data set, and enabled again |
-| three-state disable | a 10 kohm pull to the other rail switches on as the enable pin crosses 50 %, and the delay runs to the output moving 10 % of the supply |
+| three-state disable | the enable pin at 50 % to the channel current of the output devices falling to 10 % of its held value, with the output held 10 % of the supply off its rail (see below) |
 | input capacitance | charge from the input source over one rise or fall, with the other inputs at their spacer levels, over the supply |
 | three-state output capacitance | the output disabled and driven through 1 kohm over one rise and fall, charge over the supply |
 | leakage | supply power from VPWR and VPB at the operating point of every input vector |
 | energy of an output edge | supply energy in the edge's window, less the leakage of the new state over the window, less C V² of the load where the output rises |
 | energy of an input pin | the same, with the other inputs where the pin moves no output |
 
-The Liberty takes the greatest energy over the side states of an arc. A disable
-edge is timed under the pull, so its energy comes from the disable at the start
-of the enable run, where no pull is on. The energy of an enable pin is written
-by output level: for level 1, rise_power is the enable to 1 and fall_power the
-disable from 1, under the data state that drives the output to 1.
+The Liberty takes the greatest energy over the side states of an arc. The
+energy of an enable pin is written by output level: for level 1, rise_power is
+the enable to 1 and fall_power the disable from 1, under the data state that
+drives the output to 1.
 
-A disabled output has no transition of its own. The disable arcs carry a scalar
-transition of 0, as OpenSTA wants one. signoff does not simulate disable arcs,
-so `tests/test_built.py` compares one delay of each edge of EBUFN_2 with a
-second deck that closes a switch into the same pull.
+### Disable delays
+
+A disable delay is the time from the enable pin crossing 50 % until the output
+stage has let go. We time it on the channel current of the transistors whose
+drain or source is the output, read from the netlist.
+
+- One period before the disable edge, a source of 0.1 S starts to hold the
+  enabled output, and over 0.1 ns moves it 10 % of the supply off the rail that
+  the driver holds. The driver then carries a steady current into it.
+- The delay runs from the enable pin at 50 % to the summed channel current of
+  the output devices falling to 10 % of its value at the start of the edge.
+- ngspice gives each device's current in the device's own sense of conduction,
+  so pfets count as driving into the output and nfets out of it. A held current
+  of the wrong sense for the edge stops the session.
+
+An enabled driver keeps its current, so it never meets this definition, and
+`tests/test_disable.py` holds a three-state buffer whose enable reaches no
+predriver to that: its disable measurements find the enable edge and never the
+target. The held output leaves the load uncharged, so the tables are flat in
+load, as the kit's ebufn_2 tables are.
+
+The plan's Characterisation section times a disable to a move of the output
+under a pull that the enabled driver holds within a few percent of its rail. We
+tried that first, in scratch decks that are not committed. A 100 kohm pull holds
+EBUFN_2 within 3 % at every corner, but then the pull alone takes tens of
+picoseconds to move the output by a few percent. At tt, a 40 ps slew and a 1 fF
+load, a 5 % move from high read 184 ps, against 128.5 ps by the definition
+above, and it grew to 267 ps at 13 fF. `signoff/pending` keeps a row
+for the plan's wording.
+
+The hold would add its own current to the energy of the disable edge, so a
+disable's energy comes from the disable at the start of the enable run, where
+nothing holds the output. A disabled output has no transition of its own. The
+disable arcs carry a scalar transition of 0, as OpenSTA wants one.
 
 ## Log reading
 
@@ -68,9 +106,28 @@ too. The log reader fails the session, and the build stops, on any of these.
 
 - a log that is empty
 - a line with the word error, which ngspice prints for a failed measurement
-- an expected figure that is missing, printed twice or not a number
+- an expected figure that is missing, printed twice, not a number or not finite
 - a temperature more than 0.01 C from the corner's
 - a supply more than 1 mV from the corner's
+
+The deck echoes the name of each run before it. Where ngspice stops a run with
+"Timestep too small", or aborts it, the reader names the run and the reason, and
+the session keeps the figures of every other run. It runs the stopped ones again
+on their own at half the maximum time step, at most twice, and then fails with
+the runs named. EBUFN_2 stops this way at a 0.651 ns slew, a slew of the kit's
+7 by 7 grid. A scratch script that called `run_session` on slews of 0.282, 0.651
+and 1.5 ns and loads of 2, 20 and 60 fF at tt saw 4 of the 9 three-state runs
+stop, and the first retry passed. The script ran on the tree of commit df975a5
+and is not committed.
+
+A figure that cannot be stops the session with the cell, corner, arc, edge and
+grid point named.
+
+- a transition at or below 0
+- a delay earlier than the input starts to move, which is half the ramp before
+  its midpoint (a negative delay as such is legal at slow inputs, and the kit's
+  Liberty has negative disable delays)
+- a held disable current of the wrong sense for the edge
 
 The planted fault `hot_run_at_27C` makes the deck simulate every corner above
 100 C at 27 C. `tests/test_corner_run.py` runs a session at ss_125C_1v60 on a
@@ -121,10 +178,9 @@ is not committed.
 input vector. The kit states the mean too, within 0.01 % in 415 of its 416 cells
 with leakage groups at tt_025C_1v80 and in all 416 at ss_100C_1v60.
 
-The figures below come from `taskset -c 6,7 make liberty LIB=mv272` with the
-loads of the settings table, whose characterisation took 319 s on two cores.
-The loads that ended at 60 fF took 213 s on the same cores and netlists, and the
-writer now refuses them, because INV_1 reaches only 0.762 ns there.
+The figures below are those of the committed Liberty at commit 9690fe3, made by
+`taskset -c 0,1 make update-views LIB=mv272`. The writer refuses the loads that
+ended at 60 fF, because INV_1 reaches only 0.762 ns there.
 
 | cell | max_capacitance tt (fF) | max_capacitance ss (fF) | max_transition tt and ss (ns) | kit cell | kit max_capacitance (fF) | kit max_transition (ns) |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -135,7 +191,9 @@ writer now refuses them, because INV_1 reaches only 0.762 ns there.
 
 The kit's figures are at tt_025C_1v80. INV_1, AND2_MT and MUX2_TG fall short of
 the kit because their output stages rise slower. At the fastest slew INV_1 rises
-at about 10.5 ns/pF against 8.1 ns/pF for inv_1.
+at about 10.5 ns/pF against 8.1 ns/pF for inv_1. `signoff/pending` holds this as
+plan:liberty:max_capacitance, and `tests/test_built.py` keeps the three cells as
+listed misses against the kit's tt figures.
 
 ## Checks of the figures
 
@@ -143,16 +201,18 @@ at about 10.5 ns/pF against 8.1 ns/pF for inv_1.
 | --- | --- |
 | delays, transitions, capacitances, leakage and energy | signoff's arcs check, which simulates them again |
 | delay of INV_1 at one grid point, both edges | a second deck with a pulse source and ngspice's own step control, within 3 % (`tests/test_built.py`) |
-| disable delay of EBUFN_2, both edges | a second deck with a switch and resistor, within 5 % or 2 ps |
+| disable delay of EBUFN_2, both edges | a second deck, within 5 % or 2 ps (`tests/test_built.py`): a DC sweep of copies of the output devices gives the gate level at which their current is a tenth of the held one, and a transient times the cell's own gate node to that level |
 | specify delays of INV_1 | the Liberty entries at the specify point, read with regular expressions |
 | energy, capacitance and leakage arithmetic | hand values in `tests/test_characterise.py` |
 | slowest side state and greatest energy | unequal values in both orders in `tests/test_characterise.py` |
+| max_capacitance and max_transition | the kit's written figures, from its own transition tables, in `tests/test_liberty.py`, and the kit's cells in `tests/test_built.py` |
+| disable threshold | a driver whose enable reaches no predriver never meets it (`tests/test_disable.py`) |
 
 ## Results
 
-These figures are the committed `lib/mv272/tt_027C_1v80.lib` at commit bb7e42a,
-made by `make update-views LIB=mv272` on the cells that issue 9 redrew. Delays
-are at the specify point, an input slew of 40 ps and a load of 2 fF at drive 1.
+The committed `lib/mv272/tt_027C_1v80.lib` at commit 9690fe3 holds these
+figures, unchanged from commit bb7e42a. Delays are at the specify point, an
+input slew of 40 ps and a load of 2 fF at drive 1.
 
 | cell | area (um²) | arc | rise (ps) | fall (ps) | input capacitance (fF) | mean leakage (pW) |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -161,8 +221,46 @@ are at the specify point, an input slew of 40 ps and a load of 2 fF at drive 1.
 | MUX2_TG | 12.51 | A0 to X | 132.6 | 222.0 | A0 1.56, A1 1.79, S 2.96 | 37.7 |
 | EBUFN_2 | 15.01 | A to Z | 104.6 | 115.2 | A 4.09, TE_B 3.97 | 25.7 |
 
-`taskset -c 0,1 .venv/bin/python -m mixvth.cli characterise --lib mv272` at
-commit bb7e42a took 96 s on two cores for the twelve sessions, against a budget
-of 4 minutes. EBUFN_2 (87 runs a corner, 37 s a session) and MUX2_TG (176 runs,
-38 s) take most of it. That run wrote Liberty byte for byte equal to the
-committed files.
+### Disable delays against the kit
+
+EBUFN_2's disable delays from TE_B at commit 9690fe3 are flat in load within
+0.2 ps, so we give the first load column. The kit's ebufn_2 figures are the
+first load column of its `sky130_fd_sc_hd__tt_025C_1v80.lib`, at the kit's own
+slews. Output high to Z is `cell_fall` and output low to Z is `cell_rise`.
+
+| input slew (ns) | EBUFN_2 high to Z, tt (ps) | EBUFN_2 low to Z, tt (ps) | EBUFN_2 high to Z, ss (ps) | EBUFN_2 low to Z, ss (ps) |
+| --- | --- | --- | --- | --- |
+| 0.01 | 117.8 | 36.5 | 193.4 | 59.4 |
+| 0.04 | 128.5 | 47.4 | 205.8 | 71.5 |
+| 0.15 | 156.5 | 81.7 | 249.3 | 118.0 |
+| 0.5 | 189.6 | 128.0 | 333.6 | 216.6 |
+| 1.5 | 198.1 | 157.3 | 451.5 | 363.5 |
+
+| input slew (ns) | ebufn_2 high to Z, tt (ps) | ebufn_2 low to Z, tt (ps) |
+| --- | --- | --- |
+| 0.01 | 37.4 | 46.7 |
+| 0.023 | 35.8 | 52.0 |
+| 0.053 | 35.3 | 63.4 |
+| 0.122 | 27.9 | 83.5 |
+| 0.282 | 11.9 | 108.4 |
+| 0.651 | -23.2 | 137.1 |
+| 1.5 | -103.7 | 157.1 |
+
+EBUFN_2 lets go of a low output as fast as the kit's cell, and of a high one
+about three times slower. The output pfets turn off when `up` rises, and `up`
+is pulled up by one 0.42 um hvt pfet of the NAND2, where the kit's enable pfet
+sits in the output stack itself. The ss delays are now slower than the tt ones
+at every slew.
+
+The second deck of `tests/test_built.py` gives 128.3 ps and 47.2 ps at the 40 ps
+slew, against 128.5 ps and 47.4 ps in the table.
+
+### Time
+
+`taskset -c 0,1 make update-views LIB=mv272` at commit 9690fe3 spent 328 s on
+characterisation, on two cores for the twelve sessions. EBUFN_2 took 168 s at tt
+and 177 s at ss for 87 runs a corner, and MUX2_TG 96 s and 92 s for 176. The
+loads that end at 200 fF, 400 fF for EBUFN_2, give the top load column a settle
+time of 13 ns and 25 ns, which is most of the rise from the 96 s of commit
+bb7e42a. That is past the 4 minutes that issue 3 set for this stage, and
+`signoff/pending` holds it as plan:budget:mv272_characterisation.
