@@ -1,3 +1,6 @@
+import re
+import tomllib
+
 import pytest
 
 from mixvth import arcs, characterise, liberty_writer
@@ -482,8 +485,11 @@ def test_missing_or_garbled_characterise_section_fails(tmp_path, old, new, messa
 FIGURE = {"q": -1e-14, "w": 0.0, "p": -1.6e-15, "d": 1e-10, "s": 5e-11, "i": -1e-12, "b": 0.0}
 
 
-def stand_in(deck, stops, calls):
-    """A simulator that prints every expected figure, and stops the runs in stops on each call it names."""
+def stand_in(deck, stops, calls, shown=None):
+    """A simulator that prints every expected figure, and stops the runs in stops on each call it names.
+
+    shown maps the last letter of a figure's name to the text printed for it instead.
+    """
 
     def simulate(folder, deck_name, log_path):
         text = (folder / deck_name).read_text()
@@ -500,8 +506,8 @@ def stand_in(deck, stops, calls):
                 continue
             for name, (kind, wanted) in deck.expected.items():
                 if name.startswith(job) and name[len(job)] in "e_":
-                    shown = wanted if kind in ("temp", "vdd") else FIGURE[name[-1]]
-                    lines.append(f"{name} = {shown}")
+                    value = wanted if kind in ("temp", "vdd") else (shown or {}).get(name[-1], FIGURE[name[-1]])
+                    lines.append(f"{name} = {value}")
         return "\n".join(lines) + "\n"
 
     return simulate
@@ -530,3 +536,15 @@ def test_run_that_stops_every_time_fails_after_the_stated_retries(tmp_path, monk
     with pytest.raises(BuildError, match=r"c0j1 \(Timestep too small\); still stopped after 2 runs at a halved step"):
         characterise.run_session(session)
     assert len(calls) == characterise.RETRIES + 1
+
+
+FIGURE_CASES = tomllib.loads((CASES / "figures.toml").read_text())
+
+
+@pytest.mark.parametrize("name", list(FIGURE_CASES))
+def test_figure_that_cannot_be_stops_the_session(name, tmp_path, monkeypatch):
+    case = FIGURE_CASES[name]
+    session, calls = inverter_session(tmp_path), []
+    monkeypatch.setattr(characterise, "simulate", stand_in(session.deck, {}, calls, {case["figure"]: case["value"]}))
+    with pytest.raises(BuildError, match=re.escape(case["says"])):
+        characterise.run_session(session)

@@ -1,5 +1,6 @@
 import re
 import shutil
+import tomllib
 
 import pytest
 
@@ -320,3 +321,13 @@ c1 z 0 {kit_compare.LOAD_PF}p
     # Hold to 1 %, below the 3 % that the kit's rise and fall differ by, so that a swap shows
     assert rise == pytest.approx(measured["rise_delay"] * 1e9, rel=0.01)
     assert fall == pytest.approx(measured["fall_delay"] * 1e9, rel=0.01)
+
+
+SPREAD_CASES = tomllib.loads((CASES / "spread.toml").read_text())
+
+
+@pytest.mark.parametrize("name", list(SPREAD_CASES))
+def test_delay_pair_without_a_ratio_fails_its_row(name):
+    case = SPREAD_CASES[name]
+    rows = kit_compare.timing_rows(PAIR, tuple(case["ours"]), tuple(case["kit"]))
+    assert not rows[2].passed and rows[2].error.startswith(case["says"])
