@@ -111,7 +111,7 @@ These are the findings of the review of the built source library, with one reade
      - A corner name given twice writes the ss figures into ``tt_027C_1v80.lib``. A delay of -50 ps from a stand-in simulator is written into the Liberty, the kit comparison passes a ratio of -3.38, and ngspice's "Timestep too small" is read as ``out of interval``.
      - medium
      - ``load_corners`` refuses a name given twice, a vdd at or below 0 and a temperature that is not finite. A transition at or below 0, a figure that is not finite, a delay earlier than the input starts to move and a held disable current of the wrong sense stop the session. The kit comparison takes ratios only of positive delays. A run stopped by "Timestep too small" is named and run again at half the step, at most twice.
-     - ``tests/test_characterise.py``: test_corner_that_cannot_be_is_refused on ``tests/cases/characterise/corner_*.toml``, test_delay_before_the_input_moves_is_refused, test_transition_at_or_below_zero_is_refused, test_figure_beyond_a_float_fails, test_held_current_of_the_wrong_sense_is_refused, test_timestep_too_small_is_named_with_its_run on ``log_timestep.out``, and the two retry tests with a stand-in simulator. ``tests/test_kit_compare.py``: test_spread_of_delays_not_both_positive_is_refused and the tests after it.
+     - ``tests/test_characterise.py``: test_corner_that_cannot_be_is_refused on ``tests/cases/characterise/corner_*.toml``, test_figure_that_cannot_be_stops_the_session with a stand-in simulator on ``figures.toml``, test_delay_before_the_input_moves_is_refused, test_transition_at_or_below_zero_is_refused, test_figure_beyond_a_float_fails, test_held_current_of_the_wrong_sense_is_refused, test_timestep_too_small_is_named_with_its_run on ``log_timestep.out``, and the two retry tests with a stand-in simulator. ``tests/test_kit_compare.py``: test_delay_pair_without_a_ratio_fails_its_row on ``tests/cases/kit_compare/spread.toml``, and test_spread_of_delays_not_both_positive_is_refused with the tests after it.
    * - S4
      - The retargeter cannot start from the generator's compactor.
      - Untagged rectangles from a GDS give ``poly.4: diff of Y at e0 and poly of A at e1 overlap in both axes`` in ``build_constraints``, which solves x only. ``recover.compare`` returns no device pairing, and extracted inner nets are unnamed.
