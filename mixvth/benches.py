@@ -6,7 +6,8 @@ import klayout.db as db
 
 from mixvth import rules
 from mixvth.errors import BuildError
-from mixvth.files import read_text, spice_lines
+from mixvth.extracted import subckt_ports
+from mixvth.files import read_text
 
 
 class BenchError(BuildError):
@@ -190,16 +191,6 @@ def well_ties(gds, table, kit, cell=None):
 
 # NETLIST
 
-def subckt_ports(netlist, name):
-    path = Path(netlist)
-    text = read_text(path, "netlist", BenchError)
-    for _, line in spice_lines(text):
-        words = line.split()
-        if words[0].lower() == ".subckt" and len(words) > 1 and words[1] == name:
-            return [word for word in words[2:] if "=" not in word]
-    raise BenchError(f"{path}: no subckt {name}")
-
-
 def layout_labels(gds, table, cell=None):
     layout, top = read_layout(gds, cell)
     labels = set()
@@ -214,7 +205,7 @@ def layout_labels(gds, table, cell=None):
 def same_cell(gds, netlist, table, cell=None):
     """Refuse a netlist whose subckt is not the layout's cell with the layout's ports."""
     name, labels = layout_labels(gds, table, cell)
-    ports = subckt_ports(netlist, name)
+    ports = subckt_ports(netlist, name, BenchError)
     if set(ports) != labels:
         raise BenchError(
             f"{netlist}: subckt {name} has ports {' '.join(sorted(ports))}, "

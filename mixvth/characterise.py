@@ -427,8 +427,8 @@ class Aborted(BuildError):
         self.jobs = jobs
 
 
-def aborted_jobs(text, where):
-    """Raise Aborted for the runs that ngspice stopped, each named with its reason."""
+def stopped_runs(text, where):
+    """The runs that ngspice stopped, as (corner, job) pairs with the reason of each."""
     job, found = None, {}
     for line in text.splitlines():
         marker = JOB.match(line.strip())
@@ -440,9 +440,12 @@ def aborted_jobs(text, where):
             reason = "Timestep too small" if TIMESTEP.search(line) else "aborted"
             if found.get(job) != "Timestep too small":
                 found[job] = reason
-    if found:
-        named = ", ".join(f"{name_of(*job)} ({reason})" for job, reason in sorted(found.items()))
-        raise Aborted(f"{where}: ngspice stopped {len(found)} run(s): {named}", tuple(sorted(found)))
+    return found
+
+
+def _stopped_message(where, stopped):
+    named = ", ".join(f"{name_of(*job)} ({reason})" for job, reason in sorted(stopped.items()))
+    return f"{where}: ngspice stopped {len(stopped)} run(s): {named}"
 
 
 def read_log(text, expected, where, skip=()):
@@ -452,8 +455,9 @@ def read_log(text, expected, where, skip=()):
     """
     if not text.strip():
         raise BuildError(f"{where}: the log is empty")
-    if not skip:
-        aborted_jobs(text, where)
+    stopped = {job: reason for job, reason in stopped_runs(text, where).items() if job not in skip}
+    if stopped:
+        raise Aborted(_stopped_message(where, stopped), tuple(sorted(stopped)))
     skipped = {name_of(*job) for job in skip}
     expected = {name: spec for name, spec in expected.items() if _job_name(name) not in skipped}
     values, job = {}, None
@@ -669,15 +673,15 @@ def run_session(session):
         log_path = folder / f"ngspice{suffix}.out"
         deck_path.write_text(session.deck.text(only, steps))
         text = simulate(folder, deck_path.name, log_path)
-        try:
-            values.update(read_log(text, session.deck.expected, log_path))
+        stopped = stopped_runs(text, log_path)
+        values.update(read_log(text, session.deck.expected, log_path, skip=stopped))
+        if not stopped:
             break
-        except Aborted as aborted:
-            if attempt == RETRIES:
-                raise BuildError(f"{aborted}; still stopped after {RETRIES} runs at a halved step") from None
-            values.update(read_log(text, session.deck.expected, log_path, skip=aborted.jobs))
-            only = set(aborted.jobs)
-            steps = {job: steps.get(job, 1.0) / 2 for job in aborted.jobs}
+        if attempt == RETRIES:
+            raise BuildError(f"{_stopped_message(log_path, stopped)}; still stopped after {RETRIES} runs "
+                             f"at a halved step")
+        only = set(stopped)
+        steps = {job: steps.get(job, 1.0) / 2 for job in stopped}
     seconds = time.monotonic() - started
     results = [figures(session.deck, values, index) for index in range(len(session.deck.corners))]
     return results, seconds

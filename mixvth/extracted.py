@@ -32,19 +32,19 @@ class Transistor:
         return f"@m.{instance}.{self.name}.m{self.model}[id]".lower()
 
 
-def subckt_ports(path, cell):
-    """The ports of a cell's .subckt line, in the netlist's order."""
+def subckt_ports(path, cell, error=BuildError):
+    """The ports of a cell's .subckt line, in the netlist's order, or an error of the given class."""
     path = Path(path)
-    text = read_text(path, "cell netlist")
+    text = read_text(path, "cell netlist", error)
     for number, line in spice_lines(text):
         tokens = line.split()
         if tokens[0].lower() == ".subckt" and len(tokens) > 1 and tokens[1] == cell:
             ports = tuple(token for token in tokens[2:] if "=" not in token)
             repeated = sorted({port for port in ports if ports.count(port) > 1})
             if repeated:
-                raise BuildError(f"{path}:{number}: subcircuit {cell} names port {' '.join(repeated)} twice")
+                raise error(f"{path}:{number}: subcircuit {cell} names port {' '.join(repeated)} twice")
             return ports
-    raise BuildError(f"{path}: has no subcircuit {cell}")
+    raise error(f"{path}: has no subcircuit {cell}")
 
 
 def check_ports(path, cell, found, wanted):

@@ -251,12 +251,12 @@ def test_netlist_with_other_ports_is_named(kit_table, tmp_path):
 def test_netlist_without_the_cell_is_named(kit_table, tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(".subckt other_cell VGND VPWR\n.ends\n")
-    with pytest.raises(BenchError, match="no subckt tie_case"):
+    with pytest.raises(BenchError, match="has no subcircuit tie_case"):
         benches.same_cell(draw(tmp_path / "tie.gds", kit_table), netlist, kit_table)
 
 
 def test_missing_netlist_is_named(kit_table, tmp_path):
-    with pytest.raises(BenchError, match=r"absent\.spice: netlist not found"):
+    with pytest.raises(BenchError, match=r"absent\.spice: cell netlist not found"):
         benches.same_cell(draw(tmp_path / "tie.gds", kit_table), tmp_path / "absent.spice", kit_table)
 
 

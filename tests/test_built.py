@@ -1,9 +1,11 @@
+import functools
 import os
 import re
 from pathlib import Path
 
 import pytest
 
+from mixvth import liberty
 from mixvth.library import ROOT
 
 LIBERTY = ROOT / "lib" / "mv272" / "tt_027C_1v80.lib"
@@ -111,12 +113,13 @@ KIT_LIBERTY = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A" / "li
 SHORT = "signoff/pending, plan:liberty:max_capacitance: the output rises slower than the kit's"
 
 
+@functools.cache
+def parsed(path):
+    return liberty.read(path)
+
+
 def max_capacitance(path, cell, pin):
-    text = path.read_text()
-    start = text.index(f'cell ("{cell}")')
-    body = text[start:text.find("\n    cell (", start + 1)]
-    block = body[body.index(f'pin ("{pin}")'):]
-    return float(re.search(r"max_capacitance : ([\d.]+)", block).group(1))
+    return float(liberty.pins(liberty.cell(parsed(path), cell))[pin].value("max_capacitance"))
 
 
 @pytest.mark.built
