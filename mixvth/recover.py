@@ -1,3 +1,4 @@
+from dataclasses import dataclass
 from pathlib import Path
 
 import klayout.db as db
@@ -202,3 +203,102 @@ def check_against_schematic(layout, cell_name, schematic_path, rules):
     extracted, _ = extract(layout, cell_name, rules)
     reference = read_schematic(schematic_path)
     compare(extracted, reference, cell_name, schematic_path)
+
+
+# PAIRING
+
+@dataclass(frozen=True)
+class Device:
+    """A recovered device with the name of its schematic device, and its gate centre in um."""
+
+    name: str
+    model: str
+    width: float
+    length: float
+    x: float
+    y: float
+
+
+class _Pairs(_Differences):
+    def __init__(self):
+        super().__init__()
+        self.pairs = []
+
+    def match_devices(self, a, b):
+        self.pairs.append((a, b))
+
+    # A model that one side never uses is no difference; its devices are reported one by one.
+    def device_class_mismatch(self, a, b, message=""):
+        pass
+
+    def match_devices_with_different_parameters(self, a, b):
+        self.lines.append(f"device {_schematic_name(b)} W/L {_size(b)} is drawn {_size(a)} at {_place(a)}")
+
+    def match_devices_with_different_device_classes(self, a, b):
+        self.lines.append(f"device {_schematic_name(b)} of {b.device_class().name} is drawn as {a.device_class().name} at {_place(a)}")
+
+    def device_mismatch(self, a, b, message=""):
+        if a is None:
+            self.lines.append(f"device {_schematic_name(b)} of the schematic is not drawn")
+        elif b is None:
+            self.lines.append(f"the {a.device_class().name} drawn at {_place(a)} is not in the schematic")
+        else:
+            self.lines.append(f"device {_schematic_name(b)} is not matched by the one drawn at {_place(a)}")
+
+
+def _schematic_name(device):
+    return f"M{device.name}"
+
+
+def _size(device):
+    return f"{device.parameter('W'):.3f}/{device.parameter('L'):.3f}"
+
+
+def _place(device):
+    return f"x {device.trans.disp.x:.3f} y {device.trans.disp.y:.3f} um"
+
+
+def pair(extracted, reference, cell_name, where):
+    """Each drawn device with the schematic device that it is, as Device records in schematic order.
+
+    Parallel devices are not combined, so that every drawn gate keeps the name of
+    one schematic line; a cell whose layout and schematic differ in count,
+    connection, type, W or L is refused with the devices named.
+    """
+    circuit = reference.circuit_by_name(cell_name)
+    if circuit is None:
+        raise BuildError(f"{where}: has no .subckt {cell_name}")
+    if extracted.circuit_by_name(cell_name) is None:
+        raise BuildError(f"{where}: the layout has no cell {cell_name}")
+    comparer = db.NetlistComparer()
+    for model in MODELS:
+        left = extracted.device_class_by_name(model)
+        right = reference.device_class_by_name(model)
+        if left is not None and right is not None:
+            comparer.same_device_classes(left, right)
+    for netlist in (extracted, reference):
+        for device_class in netlist.each_device_class():
+            device_class.equal_parameters = db.EqualDeviceParameters(
+                db.DeviceClassMOS4Transistor.PARAM_W, SIZE_TOLERANCE, 0.0
+            ) + db.EqualDeviceParameters(db.DeviceClassMOS4Transistor.PARAM_L, SIZE_TOLERANCE, 0.0)
+
+    logger = _Pairs()
+    matched = comparer.compare(extracted, reference, logger)
+    paired = {b.id(): a for a, b in logger.pairs}
+    unpaired = [device for device in circuit.each_device() if device.id() not in paired]
+    if not matched or unpaired or logger.lines:
+        lines = logger.lines or [f"device {_schematic_name(device)} has no drawn partner" for device in unpaired]
+        raise BuildError(f"{where}: layout of {cell_name} differs from its schematic: " + "; ".join(lines[:8]))
+
+    devices = []
+    for device in circuit.each_device():
+        drawn = paired[device.id()]
+        devices.append(Device(
+            name=_schematic_name(device),
+            model=drawn.device_class().name,
+            width=drawn.parameter("W"),
+            length=drawn.parameter("L"),
+            x=drawn.trans.disp.x,
+            y=drawn.trans.disp.y,
+        ))
+    return devices
