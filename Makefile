@@ -4,7 +4,12 @@ PYTHON = $(VENV)/bin/python
 MIXVTH = $(PYTHON) -m mixvth.cli
 LIB ?= mv272
 BUILD = build
-LIBRARIES = mv272
+LIBRARIES = mv272 mv12t
+
+# A retargeted library and the library that it is made from
+SOURCE_mv12t = mv272
+SOURCE = $(SOURCE_$(LIB))
+RETARGETED = $(foreach lib,$(LIBRARIES),$(if $(SOURCE_$(lib)),$(lib)))
 
 # The rule table is remade when its reader or either kit file changes.
 KIT_FILES := $(shell $(PYTHON3) -m mixvth.cli kit)
@@ -13,7 +18,7 @@ KIT_FILES := $(shell $(PYTHON3) -m mixvth.cli kit)
 
 # MAIN JOB
 all: env
-	@for lib in $(LIBRARIES); do $(MAKE) --no-print-directory views LIB=$$lib || exit 1; done
+	@for lib in $(LIBRARIES); do $(MAKE) --no-print-directory views LIB=$$lib SOURCE_BUILT=1 || exit 1; done
 	@$(MAKE) --no-print-directory summary
 
 # The environment lives outside build/, so that make clean leaves it working.
@@ -29,8 +34,18 @@ rules: $(BUILD)/rules.json
 $(BUILD)/rules.json: mixvth/rules.py $(KIT_FILES) | env
 	$(MIXVTH) rules --out $@
 
+# A retargeted library builds its source's layouts first, unless the caller has
+# just built them; regenerating them would clear the source's other views.
+ifeq ($(SOURCE),)
 gds: rules
 	$(MIXVTH) generate --lib $(LIB) --build $(BUILD)
+else
+gds: rules
+ifndef SOURCE_BUILT
+	@$(MAKE) --no-print-directory gds LIB=$(SOURCE)
+endif
+	@tools/stage "retargeting $(LIB)" $(MIXVTH) retarget --from $(SOURCE) --to $(LIB) --build $(BUILD)
+endif
 
 lef: gds
 	$(MIXVTH) views lef --lib $(LIB) --build $(BUILD)
@@ -42,17 +57,41 @@ extract: lef
 liberty: extract
 	@tools/stage "characterisation $(LIB)" $(MIXVTH) characterise --lib $(LIB) --build $(BUILD)
 
+ifeq ($(SOURCE),)
 verilog: liberty
 	$(MIXVTH) views verilog --lib $(LIB) --build $(BUILD)
 
 views: lef verilog
+else
+# No Liberty yet, so the Verilog has no specify delays.
+verilog: lef
+	$(MIXVTH) views verilog --lib $(LIB) --build $(BUILD) --no-timing
+
+views: lef verilog
+	$(MIXVTH) views site --lib $(LIB) --build $(BUILD)
+	$(MIXVTH) views tracks --lib $(LIB) --build $(BUILD)
+	@mkdir -p $(BUILD)/$(LIB)/cdl
+	@for cdl in cells/src/*.cdl; do \
+		$(PYTHON) tools/apply_remap.py $$cdl --from $(SOURCE) --to $(LIB) --out $(BUILD)/$(LIB)/cdl/$$(basename $$cdl) || exit 1; \
+	done
+endif
 
 # Committed views are copies of the built ones; signoff's rebuilt check holds them equal.
+ifeq ($(SOURCE),)
 update-views: views
 	mkdir -p lef/$(LIB) lib/$(LIB) cells/verilog/$(LIB)
 	cp $(BUILD)/$(LIB)/lef/*.lef lef/$(LIB)/
 	cp $(BUILD)/$(LIB)/lib/*.lib lib/$(LIB)/
 	cp $(BUILD)/$(LIB)/verilog/*.v cells/verilog/$(LIB)/
+else
+update-views: views
+	mkdir -p lef/$(LIB) cells/verilog/$(LIB) cells/mt block/$(LIB)
+	cp $(BUILD)/$(LIB)/lef/$(LIB)__*.lef lef/$(LIB)/
+	cp $(BUILD)/$(LIB)/site/$(LIB)_site.lef lef/
+	cp $(BUILD)/$(LIB)/site/tracks.tcl block/$(LIB)/
+	cp $(BUILD)/$(LIB)/verilog/*.v cells/verilog/$(LIB)/
+	cp $(BUILD)/$(LIB)/cdl/*.cdl cells/mt/
+endif
 
 # OpenROAD's pin access on one row of every cell beside kit cells; the summary is committed.
 # These two read what the main job built. Depending on its targets would remake the

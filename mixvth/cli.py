@@ -54,10 +54,23 @@ def run_generate(args):
 def run_views(args):
     from mixvth import characterise, liberty, library, views
 
-    _clear([folder for folder in library.build_folders(args.lib, args.build) if folder.name == args.kind])
     lib, table, _ = _library(args)
+    if args.kind in ("site", "tracks"):
+        # The site LEF and the tracks file come from the template alone.
+        out = lib.folder("site")
+        if args.kind == "site":
+            path, text = out / f"{lib.site}.lef", views.site_lef_text(lib.frame)
+        else:
+            path, text = out / "tracks.tcl", views.tracks_text(lib.frame, lib.frame.tech_lef)
+        path.unlink(missing_ok=True)
+        out.mkdir(parents=True, exist_ok=True)
+        path.write_text(text)
+        print(f"mixvth views {args.kind}: {path}")
+        return
+
+    _clear([folder for folder in library.build_folders(args.lib, args.build) if folder.name == args.kind])
     timing = None
-    if args.kind == "verilog":
+    if args.kind == "verilog" and not args.no_timing:
         settings = characterise.load_settings(lib)
         path = lib.folder("lib") / f"{settings.typical}.lib"
         if not path.exists():
@@ -75,6 +88,50 @@ def run_characterise(args):
     settings = characterise.load_settings(lib)
     written = characterise.write_libraries(lib, settings, cells=args.cells or None, workers=args.workers)
     print(f"mixvth characterise: {len(written)} Liberty files in {lib.folder('lib')}")
+
+
+def run_retarget(args):
+    from mixvth import library, retarget, rules, views
+    from mixvth.compact import RuleValues
+
+    table = rules.load(Path(args.rules))
+    values = RuleValues(table)
+    source = library.load(args.source, table, build=Path(args.build))
+    target = library.load(args.to, table, build=Path(args.build))
+
+    if args.gds is None:
+        if args.cdl or args.out:
+            raise BuildError("--cdl and --out go with a GDS file from outside the cell table")
+        _clear(library.build_folders(target.name, args.build))
+        results = retarget.retarget_library(source, target, values, target.folder("gds"), cells=args.cells or None)
+        print(retarget.summary(results))
+        return
+
+    # A cell from outside the cell table
+    if not args.cdl or not args.out:
+        raise BuildError("a GDS file from outside the cell table needs --cdl and --out")
+    if args.cells:
+        raise BuildError("--cells names cells of the table, not of a GDS file")
+    gds = Path(args.gds)
+    if not gds.exists():
+        raise BuildError(f"{gds}: layout not found")
+    name = retarget.top_cell_name(gds)
+    entry = retarget.outside_entry(Path(args.cdl), name)
+    out = Path(args.out)
+    for view in (out / f"{name}.gds", out / f"{name}.lef"):
+        view.unlink(missing_ok=True)
+    result = retarget.retarget_cell(
+        gds, name, name, Path(args.cdl), source.frame, target.frame, values, entry["ports"]
+    )
+    out.mkdir(parents=True, exist_ok=True)
+    result.writer.write(out / f"{name}.gds")
+    try:
+        lef = views.lef_text(out / f"{name}.gds", entry, target.site, table)
+    except BuildError:
+        (out / f"{name}.gds").unlink()
+        raise
+    (out / f"{name}.lef").write_text(lef)
+    print(retarget.summary([result]))
 
 
 def run_tap_tie(args):
@@ -153,11 +210,12 @@ def parser():
     p.set_defaults(run=run_generate)
 
     p = steps.add_parser("views", help="write LEF or Verilog views")
-    p.add_argument("kind", choices=["lef", "verilog"])
+    p.add_argument("kind", choices=["lef", "verilog", "site", "tracks"])
     p.add_argument("--lib", required=True)
     p.add_argument("--rules", default="build/rules.json")
     p.add_argument("--build", default="build")
     p.add_argument("--cells", nargs="+", metavar="CELL")
+    p.add_argument("--no-timing", action="store_true", help="Verilog without specify delays, for a library without Liberty")
     p.set_defaults(run=run_views)
 
     p = steps.add_parser("characterise", help="simulate the extracted cells and write Liberty")
@@ -167,6 +225,17 @@ def parser():
     p.add_argument("--cells", nargs="+", metavar="CELL")
     p.add_argument("--workers", type=int, help="sessions at once (default: the cores this process may use)")
     p.set_defaults(run=run_characterise)
+
+    p = steps.add_parser("retarget", help="move source cells into the rows of another library")
+    p.add_argument("gds", nargs="?", help="one cell from outside the cell table (with --cdl and --out)")
+    p.add_argument("--to", required=True, metavar="LIB")
+    p.add_argument("--from", dest="source", default="mv272", metavar="LIB")
+    p.add_argument("--cdl", help="schematic of the GDS cell")
+    p.add_argument("--out", help="folder for the GDS and LEF of the GDS cell")
+    p.add_argument("--rules", default="build/rules.json")
+    p.add_argument("--build", default="build")
+    p.add_argument("--cells", nargs="+", metavar="CELL")
+    p.set_defaults(run=run_retarget)
 
     p = steps.add_parser("tap-tie", help="print the well-tie resistances of a tap cell in ohms")
     p.add_argument("--gds", required=True)

@@ -165,6 +165,7 @@ class Frame:
     input_crossings: int = 1
     output_crossings: int = 1
     signal_met1_tracks: int = 0
+    tech_lef: Path | None = None
 
     @property
     def n_bottom(self):
@@ -209,8 +210,9 @@ def load_frame(path, rules):
     from mixvth.techlef import expand, via_rectangles
 
     via = template.text("pin_grid", "via")
+    tech_lef = expand(template.text("pin_grid", "tech_lef"), f"{where} [pin_grid] tech_lef")
     try:
-        rectangles = via_rectangles(expand(template.text("pin_grid", "tech_lef"), f"{where} [pin_grid] tech_lef"), via)
+        rectangles = via_rectangles(tech_lef, via)
     except BuildError as error:
         raise BuildError(f"{where} [pin_grid] via = {via!r}: {error}") from None
     for layer in ("li1", "met1"):
@@ -251,6 +253,7 @@ def load_frame(path, rules):
         input_crossings=template.count("pin_grid", "input_crossings"),
         output_crossings=template.count("pin_grid", "output_crossings"),
         signal_met1_tracks=template.count("pin_grid", "signal_met1_tracks", least=0),
+        tech_lef=tech_lef,
     )
 
     # CHECKS

@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases" / "benches"
 TIE_CASE = CASES / "tie_case.toml"
 SMALL_TECH = CASES / "small.tech"
-LIMITS = ROOT / "signoff" / "mv272.limits.toml"
+LIMITS = ROOT / "signoff" / "wells.limits.toml"
 
 # The kit's nominal values in ohms, from the extract section of its Magic tech file
 NSC, PSC = 185.0, 585.0

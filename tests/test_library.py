@@ -27,9 +27,17 @@ def test_mv272_takes_its_template_and_cells(kit_table, tmp_path):
     assert mv272.folder("gds") == tmp_path / "mv272" / "gds"
 
 
+def test_mv12t_takes_the_twelve_track_template(kit_table, tmp_path):
+    mv12t = library.load("mv12t", kit_table, build=tmp_path)
+    assert mv12t.frame.path.name == "track12.toml"
+    assert mv12t.site == "mv12t_site"
+    assert mv12t.frame.height == 4080
+    assert list(mv12t.cells) == ["INV_1", "AND2_MT", "MUX2_TG", "EBUFN_2", "TAP", "FILL"]
+
+
 def test_library_without_cells_is_named(kit_table):
-    with pytest.raises(BuildError, match=r"cells\.toml: no cell lists library mv12t"):
-        library.load("mv12t", kit_table)
+    with pytest.raises(BuildError, match=r"cells\.toml: no cell lists library mv272b"):
+        library.load("mv272b", kit_table)
 
 
 def test_unknown_library_is_named(kit_table):
@@ -93,9 +101,9 @@ def test_unknown_library_exits_non_zero(tmp_path, kit_rules_path, capsys):
 
 
 def test_library_without_cells_exits_non_zero(tmp_path, kit_rules_path, capsys):
-    status = cli.main(["generate", "--lib", "mv12t", "--rules", str(kit_rules_path), "--build", str(tmp_path)])
+    status = cli.main(["generate", "--lib", "mv272b", "--rules", str(kit_rules_path), "--build", str(tmp_path)])
     assert status == 1
-    assert "no cell lists library mv12t" in capsys.readouterr().err
+    assert "no cell lists library mv272b" in capsys.readouterr().err
 
 
 def test_generate_and_views_fill_the_library_folders(tmp_path, kit_rules_path):

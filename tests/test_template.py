@@ -144,7 +144,7 @@ def test_track12_frame_loads(kit_table):
     frame = template.load_frame(TEMPLATES / "track12.toml", kit_table)
     assert (frame.height, frame.tracks, frame.site) == (4080, 12, "mv12t_site")
     assert not frame.hvtp_band and frame.island_margin == 190
-    assert frame.select is None
+    assert (frame.select.nsdm_top, frame.select.psdm_bottom) == (1695, 2375)
     assert frame.libraries == ("mv12t",)
     assert (frame.via, frame.via_met1) == ("L1M1_PR", (-145, -115, 145, 115))
     assert (frame.input_crossings, frame.output_crossings, frame.signal_met1_tracks) == (1, 2, 1)
