@@ -223,6 +223,7 @@ class _Pairs(_Differences):
     def __init__(self):
         super().__init__()
         self.pairs = []
+        self.devices = []
 
     def match_devices(self, a, b):
         self.pairs.append((a, b))
@@ -232,18 +233,18 @@ class _Pairs(_Differences):
         pass
 
     def match_devices_with_different_parameters(self, a, b):
-        self.lines.append(f"device {_schematic_name(b)} W/L {_size(b)} is drawn {_size(a)} at {_place(a)}")
+        self.devices.append(f"device {_schematic_name(b)} W/L {_size(b)} is drawn {_size(a)} at {_place(a)}")
 
     def match_devices_with_different_device_classes(self, a, b):
-        self.lines.append(f"device {_schematic_name(b)} of {b.device_class().name} is drawn as {a.device_class().name} at {_place(a)}")
+        self.devices.append(f"device {_schematic_name(b)} of {b.device_class().name} is drawn as {a.device_class().name} at {_place(a)}")
 
     def device_mismatch(self, a, b, message=""):
         if a is None:
-            self.lines.append(f"device {_schematic_name(b)} of the schematic is not drawn")
+            self.devices.append(f"device {_schematic_name(b)} of the schematic is not drawn")
         elif b is None:
-            self.lines.append(f"the {a.device_class().name} drawn at {_place(a)} is not in the schematic")
+            self.devices.append(f"the {a.device_class().name} drawn at {_place(a)} is not in the schematic")
         else:
-            self.lines.append(f"device {_schematic_name(b)} is not matched by the one drawn at {_place(a)}")
+            self.devices.append(f"device {_schematic_name(b)} is not matched by the one drawn at {_place(a)}")
 
 
 def _schematic_name(device):
@@ -286,8 +287,10 @@ def pair(extracted, reference, cell_name, where):
     matched = comparer.compare(extracted, reference, logger)
     paired = {b.id(): a for a, b in logger.pairs}
     unpaired = [device for device in circuit.each_device() if device.id() not in paired]
-    if not matched or unpaired or logger.lines:
-        lines = logger.lines or [f"device {_schematic_name(device)} has no drawn partner" for device in unpaired]
+    if not matched or unpaired or logger.devices or logger.lines:
+        # Name devices before nets; a changed rail can mismatch more nets than the message holds.
+        named = logger.devices or [f"device {_schematic_name(device)} has no drawn partner" for device in unpaired]
+        lines = named + logger.lines
         raise BuildError(f"{where}: layout of {cell_name} differs from its schematic: " + "; ".join(lines[:8]))
 
     devices = []

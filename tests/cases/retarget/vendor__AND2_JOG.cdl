@@ -1,0 +1,8 @@
+.SUBCKT vendor__AND2_JOG A B VGND VNB VPB VPWR X
+MNA nand A stack VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+MNB stack B VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+MPA nand A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+MPB nand B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+MNX X nand VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+MPX X nand VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
+.ENDS
