@@ -25,8 +25,8 @@ REQUIRED_RULES = (
     "mcon.1", "mcon.2",
     "met1.1", "met1.2", "met1.4", "met1.5", "met1.6",
     "nwell.1", "nwell.2a",
-    "hvtp.1", "hvtp.2", "hvtp.4",
-    "lvtn.1a", "lvtn.2", "lvtn.3a", "lvtn.3b", "lvtn.9",
+    "hvtp.1", "hvtp.2", "hvtp.3", "hvtp.4",
+    "lvtn.1a", "lvtn.2", "lvtn.3a", "lvtn.3b", "lvtn.4b", "lvtn.9",
     "npc.1", "npc.2", "nsdm.1", "nsdm.2", "psdm.1", "psdm.2",
     "nsd.10b", "psd.10b",
 )
@@ -256,6 +256,17 @@ _MAGIC_NUMBER = re.compile(r"-?\d+(\.\d+)?")
 # nanometres per unit of a cifoutput scalefactor
 _MAGIC_UNITS = {"nanometers": Decimal(1), "angstroms": Decimal("0.1"), "centimicrons": Decimal(10)}
 
+# Magic's DRC has no implant enclosure of a gate. Its GDS output draws each
+# implant from the device type grown by a fixed distance, and that first grow
+# is the enclosure: (rule, kit layer, device type that the layer must hold).
+_MAGIC_IMPLANT_ENCLOSURES = {
+    "HVTP": ("hvtp.3", "hvtp", "pfethvt"),
+    "LVTN": ("lvtn.4b", "lvtn", "nfetlvt"),
+}
+
+# cifoutput lines that may come before an implant's first grow without moving its edge
+_MAGIC_BEFORE_GROW = ("or", "calma", "mask-hints")
+
 
 def _magic_layer_name(name):
     for suffix, purpose in _MAGIC_PURPOSES:
@@ -327,6 +338,7 @@ class _MagicTech:
                 self.aliases[words[0]] = ",".join(words[1:]).split(",")
         self._read_cifoutput(sections["cifoutput"])
         self._read_drc(sections["drc"])
+        self.entries += self.implant_enclosures
 
     # types and aliases
 
@@ -378,9 +390,16 @@ class _MagicTech:
             elif words[0] in ("layer", "templayer"):
                 if len(words) < 2:
                     raise RuleError(f"{self.name} line {number}: {words[0]} without a name")
-                block = {"kind": words[0], "name": words[1], "types": words[2:3], "calma": None}
+                block = {"kind": words[0], "name": words[1], "types": words[2:3], "calma": None,
+                         "grow": None, "before_grow": None}
                 blocks.append(block)
-            elif block is not None and words[0] in ("or", "labels", "bloat-all", "bloat-or"):
+                continue
+            if block is not None and block["grow"] is None:
+                if words[0] == "grow":
+                    block["grow"] = (words, number)
+                elif words[0] not in _MAGIC_BEFORE_GROW and block["before_grow"] is None:
+                    block["before_grow"] = (words[0], number)
+            if block is not None and words[0] in ("or", "labels", "bloat-all", "bloat-or"):
                 block["types"].append(words[1] if len(words) > 1 else "")
             elif block is not None and words[0] == "calma":
                 if len(words) < 3 or not (words[1].isdigit() and words[2].isdigit()):
@@ -426,6 +445,39 @@ class _MagicTech:
         # SRAM core types draw areaid.ce; SONOS shares their alias allfetscore
         self.core_types = set(self.layer_types.get("areaid.ce", ())) | set(self.expand("allfetscore"))
         self.mv_types = set(self.expand("alldiffmv"))
+
+        # implant enclosures of gates
+        self.implant_enclosures = []
+        for name, (rule, layer, device) in _MAGIC_IMPLANT_ENCLOSURES.items():
+            block = next((block for block in blocks if block["kind"] == "layer" and block["name"] == name), None)
+            if block is not None:
+                self.implant_enclosures.append(self._implant_enclosure(block, rule, layer, device, unit))
+
+    def _implant_enclosure(self, block, rule, layer, device, unit):
+        name = block["name"]
+        if device not in self.layer_types.get(layer, ()):
+            raise RuleError(
+                f"{self.name}: cifoutput layer {name} is not drawn from {device}, so {rule} cannot be read from it"
+            )
+        if block["grow"] is None:
+            raise RuleError(f"{self.name}: cifoutput layer {name} has no grow, so {rule} cannot be read from it")
+        words, number = block["grow"]
+        where = f"{self.name} line {number}"
+        if block["before_grow"] is not None:
+            operation, line = block["before_grow"]
+            raise RuleError(
+                f"{self.name} line {line}: cifoutput layer {name} has {operation} before its first grow, "
+                f"so {rule} cannot be read from it"
+            )
+        text = " ".join(words)
+        if len(words) != 2 or not re.fullmatch(r"\d+", words[1]) or int(words[1]) <= 0:
+            raise RuleError(
+                f"{where}: grow of cifoutput layer {name} is garbled ({text!r}), so {rule} cannot be read from it"
+            )
+
+        # grow counts the scalefactor's unit, without its factor, as gridlimit does
+        value = float(Decimal(words[1]) * _MAGIC_UNITS[unit] / 1000)
+        return _Entry("magic", rule, "enclosure", value, [layer], line=number)
 
     def _block_types(self, name, temporary, seen):
         names = set()

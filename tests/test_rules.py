@@ -1,3 +1,4 @@
+import os
 import re
 import tomllib
 from pathlib import Path
@@ -21,14 +22,15 @@ EXPECTED = {
     "mcon.1": 0.17, "mcon.2": 0.19,
     "met1.1": 0.14, "met1.2": 0.14, "met1.4": 0.03, "met1.5": 0.06, "met1.6": 0.083,
     "nwell.1": 0.84, "nwell.2a": 1.27,
-    "hvtp.1": 0.38, "hvtp.2": 0.38, "hvtp.4": 0.36,
-    "lvtn.1a": 0.38, "lvtn.2": 0.38, "lvtn.3a": 0.36, "lvtn.3b": 0.415, "lvtn.9": 0.74,
+    "hvtp.1": 0.38, "hvtp.2": 0.38, "hvtp.3": 0.18, "hvtp.4": 0.36,
+    "lvtn.1a": 0.38, "lvtn.2": 0.38, "lvtn.3a": 0.36, "lvtn.3b": 0.415, "lvtn.4b": 0.18, "lvtn.9": 0.74,
     "npc.1": 0.27, "npc.2": 0.27, "nsdm.1": 0.38, "nsdm.2": 0.38, "psdm.1": 0.38, "psdm.2": 0.38,
     "nsd.10b": 0.07011, "psd.10b": 0.07011,
 }
 
 AREAS = ("li.6", "met1.6", "nsd.10b", "psd.10b")
 GATE_RULES = ("hvtp.4", "lvtn.3a", "lvtn.3b", "lvtn.9")
+IMPLANT_ENCLOSURES = {"hvtp.3": ("HVTP", "hvtp"), "lvtn.4b": ("LVTN", "lvtn")}
 
 EXPECTED_LAYERS = {
     "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon1": (66, 44), "li1": (67, 20),
@@ -178,6 +180,145 @@ def test_core_only_variant_does_not_override_periphery():
     table = rules.build_table(*rules.kit_files())
     assert table.value("poly.8") == pytest.approx(0.13)
     assert table.value("licon.11") == pytest.approx(0.055)
+
+
+# IMPLANT ENCLOSURES
+# Magic has no DRC rule for them; its GDS output grows each hvt pfet and lvt
+# nfet by the enclosure. The blocks of synthetic.tech, as written there:
+IMPLANT_BLOCKS = {
+    "HVTP": " layer HVTP pfethvt\n\tgrow 180\n\tcalma 78 44\n",
+    "LVTN": " layer LVTN nfetlvt\n\tgrow 180\n\tcalma 125 44\n",
+}
+
+
+def implant_variant(tmp_path, layer, body):
+    """synthetic.tech with the implant block of layer given another body between its type list and calma."""
+    head, _, _ = IMPLANT_BLOCKS[layer].partition("\t")
+    calma = IMPLANT_BLOCKS[layer].rpartition("\t")[2]
+    return variant(SYNTHETIC_TECH, [(IMPLANT_BLOCKS[layer], head + body + "\t" + calma)], tmp_path)
+
+
+def enclosure_of(tech, rule):
+    return build_synthetic(tech=tech, required=("poly.1a", rule)).rule(rule)
+
+
+@pytest.mark.parametrize("files", [rules.kit_files, excerpt_files], ids=["kit", "excerpt"])
+@pytest.mark.parametrize("rule", IMPLANT_ENCLOSURES)
+def test_implant_enclosure_comes_from_magic(files, rule):
+    found = rules.build_table(*files()).rule(rule)
+    assert found.kind == "enclosure"
+    assert found.layers == [IMPLANT_ENCLOSURES[rule][1]]
+    assert found.sources == pytest.approx({"magic": 0.18})
+
+
+def test_implant_enclosures_agree_with_the_kits_other_deck():
+    # Second source, read here only: sky130A.lydrc names both enclosures,
+    # sky130A_mr.drc, which the table reads, names neither.
+    deck = rules.kit_files()[1].with_name(f"{os.environ.get('PDK') or 'sky130A'}.lydrc")
+    table = rules.build_table(*rules.kit_files())
+    for rule in IMPLANT_ENCLOSURES:
+        lines = [line for line in deck.read_text().splitlines() if f'.output("{rule}"' in line]
+        assert lines, f"{deck} has no {rule} line"
+        for line in lines:
+            value = re.search(r"\.enclosing\(.*?,\s*(\d+(?:\.\d+)?)\s*,\s*euclidian\)", line)
+            assert value, f"{rule} line of {deck} gives no enclosing distance: {line}"
+            assert float(value.group(1)) == pytest.approx(table.value(rule), abs=1e-9), line
+
+
+@pytest.mark.parametrize("rule", IMPLANT_ENCLOSURES)
+def test_synthetic_implant_enclosure(rule):
+    found = enclosure_of(SYNTHETIC_TECH, rule)
+    assert found.value == pytest.approx(0.18)
+    assert found.sources == pytest.approx({"magic": 0.18})
+
+
+@pytest.mark.parametrize("rule", IMPLANT_ENCLOSURES)
+@pytest.mark.parametrize("first, second, kept", [("180", "185", 0.18), ("185", "180", 0.185)])
+def test_first_grow_is_the_enclosure(tmp_path, rule, first, second, kept):
+    layer = IMPLANT_ENCLOSURES[rule][0]
+    tech = implant_variant(tmp_path, layer, f"\tgrow {first}\n\tbridge 380 380\n\tgrow {second}\n")
+    assert enclosure_of(tech, rule).value == pytest.approx(kept)
+
+
+@pytest.mark.parametrize("rule", IMPLANT_ENCLOSURES)
+def test_smallest_grow_passes(tmp_path, rule):
+    tech = implant_variant(tmp_path, IMPLANT_ENCLOSURES[rule][0], "\tgrow 1\n")
+    assert enclosure_of(tech, rule).value == pytest.approx(0.001)
+
+
+def test_grow_counts_the_scalefactor_unit(tmp_path):
+    tech = variant(SYNTHETIC_TECH, [
+        (" scalefactor 10 nanometers\n gridlimit 5\n", " scalefactor 100 angstroms\n gridlimit 50\n"),
+        (IMPLANT_BLOCKS["HVTP"], IMPLANT_BLOCKS["HVTP"].replace("grow 180", "grow 1800")),
+    ], tmp_path)
+    assert enclosure_of(tech, "hvtp.3").value == pytest.approx(0.18)
+
+
+def test_implant_may_take_more_types_before_its_grow(tmp_path):
+    tech = implant_variant(tmp_path, "HVTP", "\tor pfet\n\tgrow 180\n")
+    assert enclosure_of(tech, "hvtp.3").value == pytest.approx(0.18)
+
+
+@pytest.mark.parametrize("rule", IMPLANT_ENCLOSURES)
+def test_implant_without_grow_is_named(tmp_path, rule):
+    layer = IMPLANT_ENCLOSURES[rule][0]
+    tech = implant_variant(tmp_path, layer, "")
+    assert build_error(tech=tech) == f"{tech}: cifoutput layer {layer} has no grow, so {rule} cannot be read from it"
+
+
+@pytest.mark.parametrize("rule", IMPLANT_ENCLOSURES)
+@pytest.mark.parametrize("grow", ["grow", "grow 18O", "grow -180", "grow 0", "grow 0.18", "grow 180 90"],
+                         ids=["no-value", "letter", "negative", "zero", "fraction", "two-values"])
+def test_garbled_grow_is_named(tmp_path, rule, grow):
+    layer = IMPLANT_ENCLOSURES[rule][0]
+    tech = implant_variant(tmp_path, layer, f"\t{grow}\n")
+    number = line_of(SYNTHETIC_TECH, f" layer {layer} ") + 1
+    assert build_error(tech=tech) == (
+        f"{tech} line {number}: grow of cifoutput layer {layer} is garbled ({grow!r}), "
+        f"so {rule} cannot be read from it"
+    )
+
+
+@pytest.mark.parametrize("operation", ["shrink 10", "bloat-or pfethvt * 90", "and-not nfet", "grow-min 380"])
+def test_operation_before_the_grow_is_named(tmp_path, operation):
+    tech = implant_variant(tmp_path, "LVTN", f"\t{operation}\n\tgrow 180\n")
+    number = line_of(SYNTHETIC_TECH, " layer LVTN ") + 1
+    assert build_error(tech=tech) == (
+        f"{tech} line {number}: cifoutput layer LVTN has {operation.split()[0]} before its first grow, "
+        "so lvtn.4b cannot be read from it"
+    )
+
+
+@pytest.mark.parametrize("rule, device, other", [("hvtp.3", "pfethvt", "pfet"), ("lvtn.4b", "nfetlvt", "nfet")])
+def test_implant_not_drawn_from_its_device_is_named(tmp_path, rule, device, other):
+    layer = IMPLANT_ENCLOSURES[rule][0]
+    block = IMPLANT_BLOCKS[layer]
+    tech = variant(SYNTHETIC_TECH, [(block, block.replace(device, other))], tmp_path)
+    assert build_error(tech=tech) == (
+        f"{tech}: cifoutput layer {layer} is not drawn from {device}, so {rule} cannot be read from it"
+    )
+
+
+def test_implant_layer_missing_from_magic_misses_its_rule(tmp_path):
+    tech = variant(SYNTHETIC_TECH, [(IMPLANT_BLOCKS["HVTP"] + "\n", "")], tmp_path)
+    with pytest.raises(RuleError) as error:
+        build_synthetic(tech=tech, required=("poly.1a", "hvtp.3"))
+    assert re.search(r"required rules missing .*: hvtp\.3$", str(error.value))
+
+
+@pytest.mark.parametrize("distance, fails", [("0.18", False), ("0.185", True)])
+def test_deck_enclosure_is_held_to_magics(tmp_path, distance, fails):
+    line = f'hvtp.enclosing(diff.and(poly), {distance}, euclidian).output("hvtp.3", "hvtp.3 : enclosure")\n'
+    deck = variant(SYNTHETIC_DECK, [(DECK_POLY_2 + "\n", DECK_POLY_2 + "\n" + line)], tmp_path)
+    if fails:
+        magic_line = line_of(SYNTHETIC_TECH, " layer HVTP ") + 1
+        deck_line = line_of(SYNTHETIC_DECK, '"poly.2"') + 1
+        assert build_error(deck=deck) == (
+            f"rule hvtp.3 on diff, hvtp disagrees: {SYNTHETIC_TECH} line {magic_line} gives 0.18 um, "
+            f"{deck} line {deck_line} gives 0.185 um"
+        )
+    else:
+        assert build_synthetic(deck=deck).rule("hvtp.3").sources == pytest.approx({"magic": 0.18, "klayout": 0.18})
 
 
 # MERGING TWO SOURCES
@@ -393,9 +534,9 @@ def test_command_line_writes_nothing_on_disagreement(tmp_path, capsys):
 
 @pytest.mark.parametrize("old, new, message", [
     (" scalefactor 10 nanometers\n", " scalefactor\n", "line 9: scalefactor has no value"),
-    (" style drc\n scalefactor 10\n", " style drc\n scalefactor\n", "line 102: scalefactor has no value"),
+    (" style drc\n scalefactor 10\n", " style drc\n scalefactor\n", "line 104: scalefactor has no value"),
     (" style drc\n scalefactor 10\n", " style drc\n scalefactor 1O\n",
-     "line 102: scalefactor '1O' is not a positive number"),
+     "line 104: scalefactor '1O' is not a positive number"),
 ], ids=["cifoutput", "drc", "drc-letter"])
 def test_garbled_magic_scalefactor_is_named(tmp_path, old, new, message):
     tech = variant(SYNTHETIC_TECH, [(old, new)], tmp_path)
