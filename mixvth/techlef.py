@@ -1,5 +1,7 @@
 import os
 import re
+from dataclasses import dataclass
+from decimal import Decimal, InvalidOperation
 from pathlib import Path
 
 from mixvth.errors import BuildError
@@ -49,3 +51,106 @@ def via_rectangles(path, name):
     else:
         raise BuildError(f"{path}: VIA {name} has no END")
     return rectangles
+
+
+# ROUTING GRID
+
+@dataclass(frozen=True)
+class Tracks:
+    """A layer's routing grid in nm."""
+
+    x_offset: int
+    x_pitch: int
+    y_offset: int
+    y_pitch: int
+
+
+def routing_tracks(path, names):
+    """PITCH and OFFSET of each named ROUTING layer of a technology LEF, as Tracks in nm."""
+    path = Path(path)
+    blocks = _layer_blocks(path, read_text(path, "technology LEF").splitlines())
+    tracks = {}
+    for name in names:
+        if name not in blocks:
+            raise BuildError(f"{path}: has no LAYER {name}")
+        tracks[name] = _layer_tracks(path, name, *blocks[name])
+    return tracks
+
+
+def _layer_blocks(path, lines):
+    """Statements of every LAYER block by layer name, with the line that opens the block."""
+    blocks = {}
+    index = 0
+    while index < len(lines):
+        words = lines[index].split()
+        index += 1
+        if len(words) != 2 or words[0] != "LAYER":
+            continue
+        name, start = words[1], index
+        if name in blocks:
+            raise BuildError(f"{path}:{start}: second LAYER {name}")
+        body = []
+        while index < len(lines) and lines[index].split()[:2] != ["END", name]:
+            body.append((index + 1, lines[index]))
+            index += 1
+        if index == len(lines):
+            raise BuildError(f"{path}:{start}: LAYER {name} has no END")
+        blocks[name] = (start, _statements(path, name, body))
+    return blocks
+
+
+def _statements(path, name, body):
+    """Statements of a LEF block as (line, words), without strings and comments."""
+    statements, words, first = [], [], None
+    for number, line in body:
+        line = re.sub(r'"[^"]*"', '""', line).split("#")[0]
+        for piece in re.split(r"(;)", line):
+            if piece == ";":
+                statements.append((first, words))
+                words, first = [], None
+                continue
+            if piece.split() and first is None:
+                first = number
+            words += piece.split()
+    if words:
+        raise BuildError(f"{path}:{first}: statement {' '.join(words)!r} of LAYER {name} has no ;")
+    return statements
+
+
+def _layer_tracks(path, name, start, statements):
+    found = {}
+    for number, words in statements:
+        if words and words[0] in ("TYPE", "PITCH", "OFFSET"):
+            if words[0] in found:
+                raise BuildError(f"{path}:{number}: LAYER {name} has a second {words[0]}")
+            found[words[0]] = (number, words[1:])
+
+    kind = found.get("TYPE", (start, ["no TYPE"]))[1]
+    if kind != ["ROUTING"]:
+        raise BuildError(f"{path}:{start}: LAYER {name} is not a ROUTING layer ({' '.join(kind)})")
+    values = {}
+    for keyword, least in (("PITCH", 1), ("OFFSET", 0)):
+        if keyword not in found:
+            raise BuildError(f"{path}:{start}: LAYER {name} has no {keyword}")
+        number, words = found[keyword]
+        values[keyword] = [_nm(word) for word in words]
+        if not 1 <= len(words) <= 2 or any(value is None or value < least for value in values[keyword]):
+            raise BuildError(
+                f"{path}:{number}: {' '.join([keyword, *words])} of LAYER {name} is not one or two "
+                f"{'positive' if least else 'non-negative'} lengths in whole nm"
+            )
+
+    # One value stands for both directions.
+    x_pitch, y_pitch = values["PITCH"] * 2 if len(values["PITCH"]) == 1 else values["PITCH"]
+    x_offset, y_offset = values["OFFSET"] * 2 if len(values["OFFSET"]) == 1 else values["OFFSET"]
+    return Tracks(x_offset, x_pitch, y_offset, y_pitch)
+
+
+def _nm(word):
+    try:
+        value = Decimal(word) * 1000
+    except InvalidOperation:
+        return None
+    if not value.is_finite() or value != value.to_integral_value():
+        return None
+    return int(value)
