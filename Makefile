@@ -14,7 +14,7 @@ RETARGETED = $(foreach lib,$(LIBRARIES),$(if $(SOURCE_$(lib)),$(lib)))
 # The rule table is remade when its reader or either kit file changes.
 KIT_FILES := $(shell $(PYTHON3) -m mixvth.cli kit)
 
-.PHONY: all env rules gds lef extract liberty verilog views update-views summary pin-access kit-compare test test-built test-corner signoff check clean
+.PHONY: all env rules gds lef extract liberty verilog views update-views summary pin-access outside kit-compare test test-built test-corner signoff check clean
 
 # MAIN JOB
 all: env
@@ -104,6 +104,15 @@ pin-access: env
 	$(PYTHON) block/pin_access/summary.py --lef $(BUILD)/$(LIB)/lef --dump $(BUILD)/pin_access/$(LIB)/access.txt \
 		--out block/pin_access/summary.txt
 
+# A cell from outside the cell table: a copy of AND2_MT with shapes that our sticks
+# never draw, retarget as a maintainer would and judged by the drawn checks.
+OUTSIDE = $(BUILD)/other_hands
+
+outside: env
+	$(PYTHON) tests/cases/retarget/other_hands.py --source $(BUILD)/mv272/gds/mv272__AND2_MT.gds --out $(OUTSIDE)
+	$(MIXVTH) retarget $(OUTSIDE)/vendor__AND2_JOG.gds --cdl tests/cases/retarget/vendor__AND2_JOG.cdl --to mv12t --out $(OUTSIDE)/mv12t
+	signoff run tests/cases/retarget/other_hands_mv12t.toml --only drc,lvs,abutment,lef,pex,original
+
 # Diffusion, wiring and delay against the kit's cells; an unmet bound must stand in signoff/pending.
 KIT_CELLS = sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__and2_1 sky130_fd_sc_hd__mux2_1 sky130_fd_sc_hd__ebufn_2
 
@@ -136,6 +145,7 @@ check: env
 	@tools/stage "pin access" $(MAKE) --no-print-directory pin-access
 	@tools/stage "comparison with the kit" $(MAKE) --no-print-directory kit-compare
 	@tools/stage "tests of the built library" $(MAKE) --no-print-directory test-built
+	@tools/stage "retargeting a cell from outside the table" $(MAKE) --no-print-directory outside
 	@echo "signoff/pending:"
 	@cat signoff/pending
 	@$(MAKE) --no-print-directory signoff

@@ -266,6 +266,8 @@ def pair(extracted, reference, cell_name, where):
     one schematic line; a cell whose layout and schematic differ in count,
     connection, type, W or L is refused with the devices named.
     """
+    # Compare copies, since the comparer's parameter rules are set on the device classes.
+    extracted, reference = extracted.dup(), reference.dup()
     circuit = reference.circuit_by_name(cell_name)
     if circuit is None:
         raise BuildError(f"{where}: has no .subckt {cell_name}")

@@ -255,6 +255,8 @@ def plan_cuts(source, target, bounds, pins, lines, quantum):
         points[bound.y] = (low, high)
     for y in pins:
         points.setdefault(y, ((0, "the bottom rail"), (steps, "the top rail")))
+    if not points:
+        points[lines.low] = ((0, "the bottom rail"), (steps, "the top rail"))
     for y, (low, high) in sorted(points.items()):
         if low[0] > high[0]:
             raise BuildError(
@@ -266,12 +268,18 @@ def plan_cuts(source, target, bounds, pins, lines, quantum):
     # best[level] = (cost, cuts) of the cheapest plan that reaches the point at that level
     heights = sorted(points)
     best = {0: (0, ())}
+    floor = (0, "the bottom rail")
+    barred_from = None
     previous = None
     for y in heights + [None]:
-        low, high = ((steps, ""), (steps, "")) if y is None else points[y]
+        low, high = ((steps, "the top rail"), (steps, "the top rail")) if y is None else points[y]
         band_low = lines.low if previous is None else previous
         band_high = lines.source.height if y is None else y
         cut = lines.best(band_low, band_high)
+        if cut is None:
+            barred_from = band_low if barred_from is None else barred_from
+        else:
+            barred_from = None
         reached = {}
         for level in range(low[0], high[0] + 1):
             options = []
@@ -283,24 +291,23 @@ def plan_cuts(source, target, bounds, pins, lines, quantum):
                     options.append((cost + lines.cost[cut] * (level - before), cuts + (Cut(cut, moved),)))
             if options:
                 reached[level] = min(options, key=lambda option: (option[0], [c.y for c in option[1]]))
+        if not reached and floor[0] > high[0]:
+            raise BuildError(
+                f"{source.name}: {floor[1]} needs a move of at least {_um(floor[0] * quantum)} um, "
+                f"and {high[1]} allows at most {_um(high[0] * quantum)} um"
+            )
         if not reached:
-            raise BuildError(_no_cut(source, band_low, band_high, best, low, y, quantum, cut))
+            raise BuildError(
+                f"{source.name}: band {_um(barred_from)} to {_um(band_high)} um has no legal cut (each line crosses a gate, "
+                f"contact, via or rail), and {low[1]} needs a move of {_um(low[0] * quantum)} um "
+                f"where the points below it move {_um(max(best) * quantum)} um at most"
+            )
+        if y is not None and low[0] > floor[0]:
+            floor = low
         best = reached
         previous = y
     cost, cuts = best[steps]
     return list(cuts)
-
-
-def _no_cut(source, band_low, band_high, best, low, y, quantum, cut):
-    reached = max(best)
-    if cut is None:
-        what = "the top rail" if y is None else f"{low[1]} at y {_um(y)} um"
-        return (
-            f"{source.name}: band {_um(band_low)} to {_um(band_high)} um has no legal cut (each line crosses a gate, "
-            f"contact, via or rail), and {what} needs a move of {_um(low[0] * quantum)} um where the points below "
-            f"reach {_um(reached * quantum)} um"
-        )
-    return f"{source.name}: no plan of moves in {_um(quantum)} um steps reaches y {_um(y)} um within its bounds"
 
 
 # STRETCH
