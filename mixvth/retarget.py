@@ -1,4 +1,3 @@
-import re
 import tempfile
 import time
 from dataclasses import dataclass
@@ -263,5 +262,3 @@ def top_cell_name(gds_path):
         raise BuildError(f"{gds_path}: has {len(tops)} top cells, and the retargeter takes one")
     return tops[0]
 
-
-NAME = re.compile(r"[A-Za-z][A-Za-z0-9_]*$")

@@ -1,4 +1,3 @@
-import math
 from dataclasses import dataclass, field
 
 import klayout.db as db
@@ -50,12 +49,16 @@ def read_source(layout, cell_name, rules, frame):
     if round(layout.dbu * NM_PER_UM, 9) != 1:
         raise BuildError(f"{cell_name}: database unit {layout.dbu} um is not 1 nm")
     names = {tuple(rules.layer(name)): name for name in TAKEN + MARKS}
+    kit_names = {tuple(number): name for name, number in rules.layers.items()}
 
     source = Source(cell_name, 0, 0)
     for index in layout.layer_indexes():
         info = layout.get_info(index)
+        number = (info.layer, info.datatype)
+        shown = f"{kit_names.get(number, 'unnamed')} ({info.layer}/{info.datatype})"
         shapes = db.Region()
         texts = []
+        first = None
         iterator = cell.begin_shapes_rec(index)
         while not iterator.at_end():
             shape = iterator.shape()
@@ -64,17 +67,18 @@ def read_source(layout, cell_name, rules, frame):
             elif shape.is_box() or shape.is_polygon() or shape.is_path() or shape.is_simple_polygon():
                 polygon = shape.polygon.transformed(iterator.trans())
                 if not polygon.is_rectilinear():
-                    where = names.get((info.layer, info.datatype), f"{info.layer}/{info.datatype}")
-                    raise BuildError(f"{cell_name}: shape {polygon} on layer {where} is not Manhattan")
+                    raise BuildError(f"{cell_name}: shape {polygon} on layer {names.get(number, shown)} is not Manhattan")
                 shapes.insert(polygon)
+                first = first or polygon
             iterator.next()
         if shapes.is_empty() and not texts:
             continue
-        name = names.get((info.layer, info.datatype))
+        name = names.get(number)
         if name is None:
+            first = first or texts[0]
             raise BuildError(
-                f"{cell_name}: layer {info.layer}/{info.datatype} holds shapes, and the retargeter takes only "
-                + " ".join(TAKEN + MARKS)
+                f"{cell_name}: {first} on layer {shown} is on no layer that the retargeter takes ("
+                + " ".join(TAKEN + MARKS) + ")"
             )
         if not shapes.is_empty():
             source.shapes[name] = shapes

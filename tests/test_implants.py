@@ -1,9 +1,7 @@
-import copy
-
 import klayout.db as db
 import pytest
 
-from mixvth import implants, library, rules
+from mixvth import implants, library
 from mixvth.compact import RuleValues
 from mixvth.errors import BuildError
 from mixvth.recover import NFET, PFET_HVT
@@ -16,11 +14,7 @@ HEIGHT = 4080
 
 @pytest.fixture(scope="module")
 def values(kit_table):
-    # Add hvtp.3 and lvtn.4b here until mixvth/rules.py reads them from the kit.
-    table = copy.deepcopy(kit_table)
-    table.rules["hvtp.3"] = rules.Rule("hvtp.3", "enclosure", 0.18, "um", ["hvtp"], {"magic": 0.18})
-    table.rules["lvtn.4b"] = rules.Rule("lvtn.4b", "enclosure", 0.18, "um", ["lvtn"], {"magic": 0.18})
-    values = RuleValues(table)
+    values = RuleValues(kit_table)
 
     # The cases below are laid out for these values.
     assert [values.nm(name) for name in ("hvtp.1", "hvtp.2", "hvtp.3", "lvtn.9")] == [380, 380, 180, 740]

@@ -1,4 +1,3 @@
-import copy
 import dataclasses
 import os
 import time
@@ -6,7 +5,7 @@ import time
 import klayout.db as db
 import pytest
 
-from mixvth import generate, implants, library, retarget, rules, stretch
+from mixvth import generate, implants, library, retarget, stretch
 from mixvth.compact import RuleValues
 from mixvth.errors import BuildError
 
@@ -18,11 +17,7 @@ QUANTUM = 340
 
 @pytest.fixture(scope="module")
 def table(kit_table):
-    # Add hvtp.3 and lvtn.4b here until mixvth/rules.py reads them from the kit.
-    patched = copy.deepcopy(kit_table)
-    patched.rules["hvtp.3"] = rules.Rule("hvtp.3", "enclosure", 0.18, "um", ["hvtp"], {"magic": 0.18})
-    patched.rules["lvtn.4b"] = rules.Rule("lvtn.4b", "enclosure", 0.18, "um", ["lvtn"], {"magic": 0.18})
-    return patched
+    return kit_table
 
 
 @pytest.fixture(scope="module")
@@ -192,12 +187,9 @@ def test_plain_boundary_reads(table, source_library):
     assert (source.width, source.height) == (1380, 2720)
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
-    "read_source names a layer outside its list by GDS number only (69/20), not by the kit's name met2"
-))
 def test_untaken_layer_is_refused_by_name(table, source_library):
     layout = layout_with(table, [("met2", db.Box(100, 1000, 400, 1300))])
-    with pytest.raises(BuildError, match="met2"):
+    with pytest.raises(BuildError, match=r"case: \(100,1000;100,1300;400,1300;400,1000\) on layer met2 \(69/20\) is on no layer"):
         stretch.read_source(layout, "case", table, source_library.frame)
 
 
