@@ -18,7 +18,7 @@ KIT_FILES := $(shell $(PYTHON3) -m mixvth.cli kit)
 
 # MAIN JOB
 all: env
-	@for lib in $(LIBRARIES); do $(MAKE) --no-print-directory views LIB=$$lib SOURCE_BUILT=1 || exit 1; done
+	@for lib in $(LIBRARIES); do tools/stage "library $$lib" $(MAKE) --no-print-directory views LIB=$$lib SOURCE_BUILT=1 || exit 1; done
 	@$(MAKE) --no-print-directory summary
 
 # The environment lives outside build/, so that make clean leaves it working.

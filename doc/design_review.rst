@@ -21,7 +21,7 @@ These are the findings of the design review of the architecture. Each row gives 
      - At ff 1.95 V and 125 C an off 1.0 um hvt pfet leaks 1.16 nA. AND2_MT, OR2_MT, MUX2_TG, BUF_2 and EBUFN_2 then exceed the spacer limit, and a disabled EBUFN_2 drifts past the drift limit within 1 us. ``make ff`` would fail on every run.
      - high
      - The CI limits hold at the tt and ss corners only. The ff configuration ``signoff/mv12t_ff.toml`` has its own locked limits file with all nine corners and separate ff rows, spacer_leak_ff at 5.0 nA and hiz_drift_ff at 180 mV. The tt and ss spacer limit is now 0.3 nA, about three times the kit's worst comparable cell at tt 125 C.
-     - Not built yet: ``make ff`` with ``signoff/mv12t_ff.toml`` and its rows spacer_leak_ff and hiz_drift_ff, ``signoff/mv12t.toml`` with spacer_leak and hiz_drift, and the ff record in ``doc/results.md``. The locked copies ``signoff/mv12t.limits.toml`` and ``signoff/mv12t_ff.limits.toml`` are committed, and signoff run compares them with the lock once those configurations run.
+     - ``signoff run signoff/mv12t.toml`` includes the locked ``signoff/mv12t.limits.toml`` and passes its lock check at commit 2d6812d. Not built yet: the spacer and drift testbenches behind spacer_leak and hiz_drift, which stand in ``signoff/pending``, and ``make ff`` with ``signoff/mv12t_ff.toml``, its rows spacer_leak_ff and hiz_drift_ff, and the ff record in ``doc/results.md``.
    * - R2
      - Mixed-threshold cells do not fit back into 2.72 um rows.
      - The BUF_2 output column has an hvt pfet over an lvt nfet on one poly. Once lvtn.9 holds the two gates apart, a 2.72 um row leaves less width between the end-caps than the two devices need. AND2_MT, OR2_MT, MUX2_TG and AND4_MT fail the same way. The compactor cannot split a poly and finds a positive cycle.
@@ -39,7 +39,7 @@ These are the findings of the design review of the architecture. Each row gives 
      - With the build chained through ``signoff extract`` and characterisation, each layout fault fails before the check meant to catch it. Recovery refuses the EBUFN_2 cut, the remap fault stops ``signoff extract`` on AND4_MT, the swapped MUX2_TG leaves an arc that never switches, and a dropped poly.4 can let field poly form a device that the retargeter refuses.
      - high
      - Layout faults build with ``make gds LIB=...`` only and leave the committed Liberty alone. The EBUFN_2 cut is planted in the mv272 generator, and the retargeter's refusal of the same cut is a second fault with ``command`` and ``says``. The compactor fault drops the poly.8 end-cap rule, which leaves every device in place.
-     - ``make gds LIB=mv272`` stops at the layouts, and the generator writes a layout that differs from its schematic rather than refusing it. The EBUFN_2 cut is ``tests/faults/ebufn2_enable_cut.patch`` with its ``[[fault]]`` entry in ``signoff/mv272.toml``, caught by lvs on mv272__EBUFN_2 in the faults check of ``signoff run signoff/mv272.toml``. Not built yet: the other faults of the plan and their entries in ``signoff/mv12t.toml``.
+     - ``make gds LIB=mv272`` stops at the layouts, and the generator writes a layout that differs from its schematic rather than refusing it. The EBUFN_2 cut is ``tests/faults/ebufn2_enable_cut.patch`` with its ``[[fault]]`` entry in ``signoff/mv272.toml``, caught by lvs on mv272__EBUFN_2 in the faults check of ``signoff run signoff/mv272.toml``. The same cut in ``tests/faults/ebufn2_refused.patch`` is caught by the retargeter's refusal of the source EBUFN_2 (``command`` ``make gds LIB=mv12t``, ``says`` the pairing's message) in the faults check of ``signoff run signoff/mv12t.toml``. Not built yet: the faults poly8_endcap, remap_near_output and mux2_swapped, and the two specification faults.
    * - R5
      - ORFS rejects the structural bus netlist or reshapes it.
      - Yosys ``check -assert`` stops on the multiply-driven bus nets. Past that, repair_timing, remove_buffers and buffer_ports can remove BUF_2 or resize INV_1, and the routed check then finds a row cell unused.
@@ -51,7 +51,7 @@ These are the findings of the design review of the architecture. Each row gives 
      - INV_1, FILL and INV_1 in one row leave their wells far closer than nwell.2a allows. The drc check of signoff builds exactly that row.
      - medium
      - FILL carries the n-well across its width at the template height with the usual overhang. In mv272 it also carries the hvtp band.
-     - ``signoff run signoff/mv272.toml``, check drc, item mv272__FILL, and check abutment, item rows_2.72um (see below). Not built yet: the same checks on the mv12t FILL in ``signoff/mv12t.toml``.
+     - ``signoff run signoff/mv272.toml``, check drc, item mv272__FILL, and check abutment, item rows_2.72um (see below). ``signoff run signoff/mv12t.toml``, check drc, item mv12t__FILL, and check abutment, whose rows join the retargeted FILL to every other cell.
    * - R7
      - The delay-ratio row repeats one figure at three corners, and its old limit of 1.35 is too tight.
      - The ratio is taken at a corner's process and supply, so the three tt corners print one figure and no fault can fail one corner alone. An extracted stack like that of EINVP_1, remapped, reaches 1.342 at ss and 1.408 with 0.42 um devices in the stack.
@@ -117,7 +117,7 @@ These are the findings of the review of the built source library, with one reade
      - Untagged rectangles from a GDS give ``poly.4: diff of Y at e0 and poly of A at e1 overlap in both axes`` in ``build_constraints``, which solves x only. ``recover.compare`` returns no device pairing, and extracted inner nets are unnamed.
      - high
      - The plan's retargeter compactor works on recovered rectangles in both axes and shares the graph and the solver, and recovery returns the device cross-reference.
-     - Not built yet: the recovery pairing of issue 18 and the compactor in both axes of issue 19.
+     - ``recover.pair`` returns the drawn device of every schematic device (``doc/retarget.md``, Recovery), and ``tests/test_recover.py`` holds it to the MUX2_TG table ``tests/cases/recover/MUX2_TG_pairing.csv``. The retargeter of issue 18 stretches without the compactor. Not built yet: the compactor in both axes of issue 19.
    * - S5
      - Characterisation cannot fit the plan's corners in CI.
      - At a 2 ps maximum step MUX2_TG takes 65 s a corner. mv12t's 15 cells at six corners on 7 by 7, with mv272 and mv272b, extrapolate to about 107 core-minutes.
@@ -156,15 +156,15 @@ Issue 6 was filed from reading the plan, and nothing in it was simulated. We res
    * - 2
      - Abutted cells can short, because only implants and gates keep away from the side edge.
      - The edge policy gives diffusion, poly and li1 no margin. Two cells side by side can then break a spacing rule or join unlike nets across the boundary.
-     - fixed for mv272, not built yet for mv12t
+     - fixed for mv272 and mv12t
      - The mv272 generator keeps every shape that is not meant to join its neighbour at least half its layer's spacing rule from each side edge. Only the rails, the n-well, the nsdm, psdm, hvtp and mid npc bands and the marker run to the edge. The margins are constraints of the x solver (``RuleValues.edge_margin`` in ``mixvth/compact.py``), and ``check_edge_margins`` holds every solved cell to them before it is drawn. The mv12t compactor takes the same margins into its boundary constraints when it is built.
-     - ``signoff run signoff/mv272.toml``, check abutment, which judges every pair and flip of our cells, and ``tests/test_generate.py``, which puts a shape 0.135 um from the edge and one 0.005 um nearer. Not built yet: the mv12t compactor and the abutment check of ``signoff/mv12t.toml``.
+     - ``signoff run signoff/mv272.toml``, check abutment, which judges every pair and flip of our cells, and ``tests/test_generate.py``, which puts a shape 0.135 um from the edge and one 0.005 um nearer. The mv12t cells keep the x positions of their sources, and the abutment check of ``signoff run signoff/mv12t.toml`` passes at commit 2d6812d. Not built yet: the mv12t compactor, which will hold the same margins.
    * - 3
      - The LEF carries no antenna data.
      - Without ANTENNAGATEAREA and ANTENNADIFFAREA the router's antenna check sees no gate or diffusion area on our pins.
-     - fixed for mv272
+     - fixed for mv272 and mv12t
      - The LEF writer in ``mixvth/views.py`` writes both figures from the recovered devices (see the antenna table below). Every library's LEF comes from this one writer.
-     - ``tests/test_views.py`` compares the gate area of INV_1 input A with a hand calculation (W 0.65 um and 1.0 um at L 0.15 um, so 0.2475 um²), and the diffusion area of output Y with a second computation from the layout. Not built yet: the LEF of mv12t and mv272b.
+     - ``tests/test_views.py`` compares the gate area of INV_1 input A with a hand calculation (W 0.65 um and 1.0 um at L 0.15 um, so 0.2475 um²), and the diffusion area of output Y with a second computation from the layout. The mv12t LEF comes from the same writer. Not built yet: the LEF of mv272b.
 
 Power-switch enable
 ~~~~~~~~~~~~~~~~~~~

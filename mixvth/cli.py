@@ -121,7 +121,7 @@ def run_retarget(args):
     for view in (out / f"{name}.gds", out / f"{name}.lef"):
         view.unlink(missing_ok=True)
     result = retarget.retarget_cell(
-        gds, name, name, Path(args.cdl), source.frame, target.frame, values, entry["ports"]
+        gds, name, name, Path(args.cdl), source.frame, target.frame, values, entry["ports"], outputs=entry["outputs"]
     )
     out.mkdir(parents=True, exist_ok=True)
     result.writer.write(out / f"{name}.gds")

@@ -113,7 +113,28 @@ def _supply_shapes(extracted, l2n, cell_name):
     return shapes
 
 
-def retarget_cell(gds_path, source_name, target_name, schematic, source_frame, target_frame, values, ports, plan=None):
+def _check_pins(extracted, l2n, cell_name, ports, outputs, frame, values, width, where):
+    """Each signal pin keeps the grid crossings that the source generator asks of it."""
+    from mixvth.generate import usable_crossings
+
+    circuit = extracted.circuit_by_name(cell_name)
+    li1, met1 = {}, {}
+    for net in circuit.each_net():
+        li1[net.expanded_name()] = l2n.shapes_of_net(net, l2n.layer_by_name("li1"), True)
+        met1[net.expanded_name()] = l2n.shapes_of_net(net, l2n.layer_by_name("met1"), True)
+    for port in ports:
+        if port in SUPPLIES:
+            continue
+        need = frame.output_crossings if port in outputs else frame.input_crossings
+        found = usable_crossings(port, li1, met1, frame, values, width)
+        if len(found) < need:
+            raise BuildError(
+                f"{where}: pin {port} has {len(found)} grid crossings where a {frame.via} lands wholly in its li1 "
+                f"and keeps met1.2 from other nets, and needs {need}"
+            )
+
+
+def retarget_cell(gds_path, source_name, target_name, schematic, source_frame, target_frame, values, ports, plan=None, outputs=()):
     """The source cell stretched into the target row with implant islands from the plan, as a Writer.
 
     plan maps each schematic device to its model; without one every device keeps its source type.
@@ -174,9 +195,10 @@ def retarget_cell(gds_path, source_name, target_name, schematic, source_frame, t
     with tempfile.TemporaryDirectory() as folder:
         planned = planned_schematic(schematic, source_name, target_name, plan, folder)
         try:
-            _devices(writer.layout, target_name, planned, rules, f"the retargeted {target_name}")
+            _, extracted, l2n = _devices(writer.layout, target_name, planned, rules, f"the retargeted {target_name}")
         except BuildError as error:
             raise BuildError(f"{source_name}: the retargeted layout breaks the retargeter's invariant: {error}") from None
+    _check_pins(extracted, l2n, target_name, ports, outputs, target_frame, values, width, source_name)
 
     return Result(
         target_name, source.width, width, source.height, height, cuts, time.perf_counter() - started, writer
@@ -202,7 +224,7 @@ def retarget_library(source, target, values, out_dir, cells=None, report=print):
         schematic = source.root / "cells" / "src" / f"{cell}.cdl"
         result = retarget_cell(
             gds_path, source.cell_name(cell), target.cell_name(cell), schematic,
-            source.frame, target.frame, values, target.cells[cell]["ports"],
+            source.frame, target.frame, values, target.cells[cell]["ports"], outputs=target.cells[cell].get("outputs", ()),
         )
         report(
             f"mixvth retarget: {result.name} {_um(result.source_width)} um wide, cuts "

@@ -133,14 +133,22 @@ def test_plan_that_leaves_a_device_untyped_is_refused(source, kit_table, kit_val
         )
 
 
-def test_template_whose_nwell_edge_cannot_hold_the_pfets_is_refused(source, tmp_path, monkeypatch, kit_rules_path, capsys):
+@pytest.mark.parametrize("old, new, bound", [
+    ("nwell_bottom = 2.04", "nwell_bottom = 2.38", "difftap.8, the p diffusion at y 1.485 to 2.485 um needs a move of at least 1.360 um"),
+    ('height = 4.08                  # 12 tracks of 0.34 um', "height = 3.74",
+     "the psdm band edge at y 2.375 um of track12.toml needs a move of at least 1.020 um"),
+])
+def test_template_that_cannot_hold_the_pfets_is_refused(old, new, bound, source, tmp_path, monkeypatch, kit_rules_path, capsys):
     project = tmp_path / "project"
     for folder in ("templates", "cells"):
         shutil.copytree(ROOT / folder, project / folder)
     template = project / "templates" / "track12.toml"
     text = template.read_text()
-    assert text.count("nwell_bottom = 2.04") == 1
-    template.write_text(text.replace("nwell_bottom = 2.04", "nwell_bottom = 2.38"))
+    assert text.count(old) == 1
+    text = text.replace(old, new)
+    if new == "height = 3.74":
+        text = text.replace("tracks = 12", "tracks = 11")
+    template.write_text(text)
     monkeypatch.setattr(library, "ROOT", project)
 
     stale = source / "mv12t" / "gds" / "mv12t__OLD.gds"
@@ -149,9 +157,25 @@ def test_template_whose_nwell_edge_cannot_hold_the_pfets_is_refused(source, tmp_
     status, printed = run(["retarget", "--to", "mv12t", "--cells", "INV_1", "TAP",
                            "--rules", str(kit_rules_path), "--build", str(source)], capsys)
     assert status == 1
-    assert "mv272__INV_1: difftap.8, the p diffusion at y 1.485 to 2.485 um needs a move of at least 1.360 um" in printed.err
-    assert "hvtp.3 and half of hvtp.2, the hvtp island of the gate at y 1.485 um allows at most 1.020 um" in printed.err
+    assert f"mv272__INV_1: {bound}" in printed.err
+    assert "and hvtp.3 and half of hvtp.2, the hvtp island of the gate at y 1.485 um allows at most" in printed.err
     assert files(source / "mv12t") == []
+
+
+def test_pin_that_loses_its_crossings_is_refused(source, tmp_path, kit_rules_path, kit_table, capsys):
+    # Floating met1 over the input's li1 joins no net, but the router's via on A
+    # would no longer keep met1.2 from it.
+    def cover(layout, cell):
+        netlist, l2n = recover.extract(layout, INVERTER, kit_table)
+        pin = netlist.circuit_by_name(INVERTER).net_by_name("A")
+        area = l2n.shapes_of_net(pin, l2n.layer_by_name("li1"), True).bbox()
+        cell.shapes(layout.layer(68, 20)).insert(area.enlarged(200, 0))
+
+    gds = edited_inverter(source, tmp_path, cover)
+    status, printed = outside(gds, INVERTER_CDL, tmp_path / "out", kit_rules_path, capsys)
+    assert status == 1
+    assert "mv272__INV_1: pin A has 0 grid crossings where a L1M1_PR lands wholly in its li1" in printed.err
+    assert files(tmp_path / "out") == []
 
 
 # THE RETARGETER'S OWN INVARIANT
