@@ -572,12 +572,17 @@ def check_rules(drawing, position, width, outputs, met1_tracks=None):
             raise BuildError(f"{name}: pin {net}: the via square at {box.center().x / NM_PER_UM:.3f} um touches no li1 of {net}")
 
     # Crossings for the router
-    for net in drawing.pins:
+    check_crossings(drawing.pins, outputs, li1, met1, frame, values, width, name)
+
+
+def check_crossings(pins, outputs, li1, met1, frame, values, width, where):
+    """Each pin has the grid crossings that the template asks of an input or an output."""
+    for net in pins:
         need = frame.output_crossings if net in outputs else frame.input_crossings
         found = usable_crossings(net, li1, met1, frame, values, width)
         if len(found) < need:
             raise BuildError(
-                f"{name}: pin {net} has {len(found)} grid crossings where a {frame.via} lands wholly in its li1 "
+                f"{where}: pin {net} has {len(found)} grid crossings where a {frame.via} lands wholly in its li1 "
                 f"and keeps met1.2 from other nets, and needs {need}"
             )
 

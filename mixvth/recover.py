@@ -162,6 +162,15 @@ def compare(extracted, reference, cell_name, where):
         netlist.combine_devices()
         netlist.simplify()
 
+    comparer = _comparer(extracted, reference)
+
+    logger = _Differences()
+    if not comparer.compare(extracted, reference, logger):
+        raise BuildError(f"{where}: layout of {cell_name} differs from its schematic: " + "; ".join(logger.lines[:8]))
+
+
+def _comparer(extracted, reference):
+    """A comparer that matches the kit's models by name and W and L within the size tolerance."""
     comparer = db.NetlistComparer()
     for model in MODELS:
         left = extracted.device_class_by_name(model)
@@ -173,10 +182,7 @@ def compare(extracted, reference, cell_name, where):
             device_class.equal_parameters = db.EqualDeviceParameters(
                 db.DeviceClassMOS4Transistor.PARAM_W, SIZE_TOLERANCE, 0.0
             ) + db.EqualDeviceParameters(db.DeviceClassMOS4Transistor.PARAM_L, SIZE_TOLERANCE, 0.0)
-
-    logger = _Differences()
-    if not comparer.compare(extracted, reference, logger):
-        raise BuildError(f"{where}: layout of {cell_name} differs from its schematic: " + "; ".join(logger.lines[:8]))
+    return comparer
 
 
 class _Differences(db.GenericNetlistCompareLogger):
@@ -273,17 +279,7 @@ def pair(extracted, reference, cell_name, where):
         raise BuildError(f"{where}: has no .subckt {cell_name}")
     if extracted.circuit_by_name(cell_name) is None:
         raise BuildError(f"{where}: the layout has no cell {cell_name}")
-    comparer = db.NetlistComparer()
-    for model in MODELS:
-        left = extracted.device_class_by_name(model)
-        right = reference.device_class_by_name(model)
-        if left is not None and right is not None:
-            comparer.same_device_classes(left, right)
-    for netlist in (extracted, reference):
-        for device_class in netlist.each_device_class():
-            device_class.equal_parameters = db.EqualDeviceParameters(
-                db.DeviceClassMOS4Transistor.PARAM_W, SIZE_TOLERANCE, 0.0
-            ) + db.EqualDeviceParameters(db.DeviceClassMOS4Transistor.PARAM_L, SIZE_TOLERANCE, 0.0)
+    comparer = _comparer(extracted, reference)
 
     logger = _Pairs()
     matched = comparer.compare(extracted, reference, logger)

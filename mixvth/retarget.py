@@ -115,23 +115,15 @@ def _supply_shapes(extracted, l2n, cell_name):
 
 def _check_pins(extracted, l2n, cell_name, ports, outputs, frame, values, width, where):
     """Each signal pin keeps the grid crossings that the source generator asks of it."""
-    from mixvth.generate import usable_crossings
+    from mixvth.generate import check_crossings
 
     circuit = extracted.circuit_by_name(cell_name)
     li1, met1 = {}, {}
     for net in circuit.each_net():
         li1[net.expanded_name()] = l2n.shapes_of_net(net, l2n.layer_by_name("li1"), True)
         met1[net.expanded_name()] = l2n.shapes_of_net(net, l2n.layer_by_name("met1"), True)
-    for port in ports:
-        if port in SUPPLIES:
-            continue
-        need = frame.output_crossings if port in outputs else frame.input_crossings
-        found = usable_crossings(port, li1, met1, frame, values, width)
-        if len(found) < need:
-            raise BuildError(
-                f"{where}: pin {port} has {len(found)} grid crossings where a {frame.via} lands wholly in its li1 "
-                f"and keeps met1.2 from other nets, and needs {need}"
-            )
+    pins = [port for port in ports if port not in SUPPLIES]
+    check_crossings(pins, outputs, li1, met1, frame, values, width, where)
 
 
 def retarget_cell(gds_path, source_name, target_name, schematic, source_frame, target_frame, values, ports, plan=None, outputs=()):

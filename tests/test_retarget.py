@@ -38,6 +38,12 @@ def edited_inverter(build, tmp_path, edit):
     return path
 
 
+def net_shapes(layout, table, net, layer):
+    """The shapes of one labelled net of the inverter on a layer."""
+    netlist, l2n = recover.extract(layout, INVERTER, table)
+    return l2n.shapes_of_net(netlist.circuit_by_name(INVERTER).net_by_name(net), l2n.layer_by_name(layer), True)
+
+
 def outside(gds, schematic, out, kit_rules_path, capsys):
     return run(["retarget", str(gds), "--cdl", str(schematic), "--to", "mv12t", "--out", str(out),
                 "--rules", str(kit_rules_path)], capsys)
@@ -99,9 +105,7 @@ def test_band_without_a_legal_cut_is_named(source, tmp_path, kit_rules_path, kit
     # A tall licon1 inside the output's li1 column joins nothing new, and bars
     # every cut across the p-to-n gap where the select band edges must move apart.
     def bar(layout, cell):
-        netlist, l2n = recover.extract(layout, INVERTER, kit_table)
-        output = netlist.circuit_by_name(INVERTER).net_by_name("Y")
-        column = l2n.shapes_of_net(output, l2n.layer_by_name("li1"), True) & db.Region(db.Box(0, 1000, 1380, 1400))
+        column = net_shapes(layout, kit_table, "Y", "li1") & db.Region(db.Box(0, 1000, 1380, 1400))
         cell.shapes(layout.layer(66, 44)).insert(column.merged())
 
     gds = edited_inverter(source, tmp_path, bar)
@@ -166,9 +170,7 @@ def test_pin_that_loses_its_crossings_is_refused(source, tmp_path, kit_rules_pat
     # Floating met1 over the input's li1 joins no net, but the router's via on A
     # would no longer keep met1.2 from it.
     def cover(layout, cell):
-        netlist, l2n = recover.extract(layout, INVERTER, kit_table)
-        pin = netlist.circuit_by_name(INVERTER).net_by_name("A")
-        area = l2n.shapes_of_net(pin, l2n.layer_by_name("li1"), True).bbox()
+        area = net_shapes(layout, kit_table, "A", "li1").bbox()
         cell.shapes(layout.layer(68, 20)).insert(area.enlarged(200, 0))
 
     gds = edited_inverter(source, tmp_path, cover)

@@ -178,9 +178,11 @@ of `signoff` on it beside the mv12t TAP in
 | a pin that loses its grid crossings | the cell and the pin |
 | a cell whose output breaks the invariant | the cell and the devices |
 
-`tests/test_retarget.py` holds one case of each of the first six kinds, the
-lost crossings and the invariant, and `tests/test_stretch.py` and `tests/test_implants.py` hold the
-bounds, the search and the islands to cases just past each limit.
+`tests/test_retarget.py` holds a case of the mismatch, the bevel, the two
+templates, the band, the plan, the lost crossings and the invariant.
+`tests/test_stretch.py` holds the other layer, the pin off the grid, the bounds
+and the search, and `tests/test_implants.py` the islands, each with cases just
+past its limits.
 
 ## Views
 
