@@ -21,7 +21,7 @@ These are the findings of the design review of the architecture. Each row gives 
      - At ff 1.95 V and 125 C an off 1.0 um hvt pfet leaks 1.16 nA. AND2_MT, OR2_MT, MUX2_TG, BUF_2 and EBUFN_2 then exceed the spacer limit, and a disabled EBUFN_2 drifts past the drift limit within 1 us. ``make ff`` would fail on every run.
      - high
      - The CI limits hold at the tt and ss corners only. The ff configuration ``signoff/mv12t_ff.toml`` has its own locked limits file with all nine corners and separate ff rows, spacer_leak_ff at 5.0 nA and hiz_drift_ff at 180 mV. The tt and ss spacer limit is now 0.3 nA, about three times the kit's worst comparable cell at tt 125 C.
-     - ``signoff run signoff/mv12t.toml`` includes the locked ``signoff/mv12t.limits.toml`` and passes its lock check at commit 2d6812d. Not built yet: the spacer and drift testbenches behind spacer_leak and hiz_drift, which stand in ``signoff/pending``, and ``make ff`` with ``signoff/mv12t_ff.toml``, its rows spacer_leak_ff and hiz_drift_ff, and the ff record in ``doc/results.md``.
+     - ``signoff run signoff/mv12t.toml`` includes the locked ``signoff/mv12t.limits.toml`` and passes its lock check at commit 92cbde1. Not built yet: the spacer and drift testbenches behind spacer_leak and hiz_drift, which stand in ``signoff/pending``, and ``make ff`` with ``signoff/mv12t_ff.toml``, its rows spacer_leak_ff and hiz_drift_ff, and the ff record in ``doc/results.md``.
    * - R2
      - Mixed-threshold cells do not fit back into 2.72 um rows.
      - The BUF_2 output column has an hvt pfet over an lvt nfet on one poly. Once lvtn.9 holds the two gates apart, a 2.72 um row leaves less width between the end-caps than the two devices need. AND2_MT, OR2_MT, MUX2_TG and AND4_MT fail the same way. The compactor cannot split a poly and finds a positive cycle.
@@ -158,7 +158,7 @@ Issue 6 was filed from reading the plan, and nothing in it was simulated. We res
      - The edge policy gives diffusion, poly and li1 no margin. Two cells side by side can then break a spacing rule or join unlike nets across the boundary.
      - fixed for mv272 and mv12t
      - The mv272 generator keeps every shape that is not meant to join its neighbour at least half its layer's spacing rule from each side edge. Only the rails, the n-well, the nsdm, psdm, hvtp and mid npc bands and the marker run to the edge. The margins are constraints of the x solver (``RuleValues.edge_margin`` in ``mixvth/compact.py``), and ``check_edge_margins`` holds every solved cell to them before it is drawn. The mv12t compactor takes the same margins into its boundary constraints when it is built.
-     - ``signoff run signoff/mv272.toml``, check abutment, which judges every pair and flip of our cells, and ``tests/test_generate.py``, which puts a shape 0.135 um from the edge and one 0.005 um nearer. The mv12t cells keep the x positions of their sources, and the abutment check of ``signoff run signoff/mv12t.toml`` passes at commit 2d6812d. Not built yet: the mv12t compactor, which will hold the same margins.
+     - ``signoff run signoff/mv272.toml``, check abutment, which judges every pair and flip of our cells, and ``tests/test_generate.py``, which puts a shape 0.135 um from the edge and one 0.005 um nearer. The mv12t cells keep the x positions of their sources, and the abutment check of ``signoff run signoff/mv12t.toml`` passes at commit 92cbde1. Not built yet: the mv12t compactor, which will hold the same margins.
    * - 3
      - The LEF carries no antenna data.
      - Without ANTENNAGATEAREA and ANTENNADIFFAREA the router's antenna check sees no gate or diffusion area on our pins.

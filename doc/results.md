@@ -7,9 +7,9 @@ it. Each table names the commit and the command that made it.
 
 The retargeter keeps every cell's width and moves it from a 2.72 um row into a
 4.08 um row, so each mv12t cell has 1.5 times the area of its mv272 source. The
-widths come from the summary of `mixvth retarget --to mv12t`, run by
-`.ci/run` on a clean clone at commit 2d6812d. The mv12t areas are the
-`CELL.area_um2` figures of `signoff run signoff/mv12t.toml` in that run.
+widths come from the summary of `make gds LIB=mv12t` at commit 92cbde1, and the
+mv12t areas are the `CELL.area_um2` figures of `signoff run signoff/mv12t.toml`
+at that commit.
 
 | cell | mv272 width (um) | mv272 area (um²) | mv12t width (um) | mv12t area (um²) | ratio |
 | --- | --- | --- | --- | --- | --- |

@@ -81,7 +81,7 @@ on psdm.1.
 
 ### Cuts of the central cells
 
-`mixvth retarget --to mv12t` at commit 03d2d7f chose these cuts. Each cut is at
+`taskset -c 0 make gds LIB=mv12t` at commit 92cbde1 chose these cuts. Each cut is at
 a source height, and the move applies to everything above it.
 
 | cell | cut 1 (um) | move | cut 2 (um) | move | cut 3 (um) | move |
@@ -200,8 +200,9 @@ and the `[[rebuilt]]` entries of `signoff/mv12t.toml` hold them equal.
 
 ## Time
 
-Retargeting the six cells took 0.58 s in the summary of
-`make update-views LIB=mv12t` at commit 03d2d7f, on one core.
+Retargeting the six cells took 1.60 s in the summary of
+`taskset -c 0 make gds LIB=mv12t` at commit 92cbde1, on one core. The issue
+allows 10 s, and `tests/test_stretch.py` holds the library to it.
 
 ## Not done here
 
