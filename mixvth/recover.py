@@ -246,9 +246,9 @@ class _Pairs(_Differences):
 
     def device_mismatch(self, a, b, message=""):
         if a is None:
-            self.devices.append(f"device {_schematic_name(b)} of the schematic is not drawn")
+            self.devices.append(f"device {_schematic_name(b)} of the schematic (W/L {_size(b)}) matches no drawn device")
         elif b is None:
-            self.devices.append(f"the {a.device_class().name} drawn at {_place(a)} is not in the schematic")
+            self.devices.append(f"the {a.device_class().name} drawn at {_place(a)} (W/L {_size(a)}) matches no schematic device")
         else:
             self.devices.append(f"device {_schematic_name(b)} is not matched by the one drawn at {_place(a)}")
 

@@ -133,9 +133,9 @@ def test_parallel_fingers_take_their_gates_either_way(table, kit_values):
 DIFFERS = "layout of mv272__MUX2_TG differs from its schematic: "
 
 MUX_CASES = [
-    ("mux_extra_device.cdl", "device MNE of the schematic is not drawn"),
-    ("mux_extra_finger.cdl", "device MNX2 of the schematic is not drawn"),
-    ("mux_missing_device.cdl", "the sky130_fd_pr__pfet_01v8_hvt drawn at x 4.065 y 1.985 um is not in the schematic"),
+    ("mux_extra_device.cdl", "device MNE of the schematic (W/L 0.420/0.150) matches no drawn device"),
+    ("mux_extra_finger.cdl", "device MNX2 of the schematic (W/L 0.650/0.150) matches no drawn device"),
+    ("mux_missing_device.cdl", "the sky130_fd_pr__pfet_01v8_hvt drawn at x 4.065 y 1.985 um (W/L 1.000/0.150) matches no schematic device"),
     ("mux_moved_source.cdl", "device MNT0 is not matched by the one drawn at x 0.925 y 0.445 um"),
     ("mux_wide.cdl", "device MNX W/L 0.660/0.150 is drawn 0.650/0.150 at x 4.065 y 0.560 um"),
     ("mux_long.cdl", "device MNX W/L 0.650/0.160 is drawn 0.650/0.150 at x 4.065 y 0.560 um"),

@@ -85,7 +85,8 @@ def test_source_that_differs_from_its_schematic_is_refused(source, tmp_path, kit
     status, printed = outside(gds, CASES / "recover" / "inverter_wide.cdl", tmp_path / "out", kit_rules_path, capsys)
     assert status == 1
     assert "layout of mv272__INV_1 differs from its schematic" in printed.err
-    assert "device MP of the schematic is not drawn" in printed.err
+    assert "device MP of the schematic (W/L 1.200/0.150) matches no drawn device" in printed.err
+    assert "drawn at x 0.815 y 1.985 um (W/L 1.000/0.150) matches no schematic device" in printed.err
     assert files(tmp_path / "out") == []
 
 

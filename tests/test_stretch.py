@@ -279,3 +279,16 @@ def test_six_cells_retarget_in_under_ten_seconds(source_library, target, values,
         source = boundary(source_library.folder("gds") / f"mv272__{cell}.gds", table)
         assert (made.width(), made.height()) == (source.width(), 4080), cell
     assert seconds < 10
+
+
+# SHAPES OF OTHER HANDS
+
+def test_bent_diffusion_grows_across_a_cut_and_stays_manhattan():
+    bent = db.Polygon([db.Point(x, y) for x, y in ((200, 300), (800, 300), (800, 600), (500, 600), (500, 1200), (200, 1200))])
+    source = stretch.Source("case", 1380, 2720, {"diff": db.Region(bent)})
+    shapes, _ = stretch.apply(source, [stretch.Cut(900, 340)], db.Region())
+    moved = next(shapes["diff"].each())
+    assert moved.is_rectilinear()
+    assert sorted((point.x, point.y) for point in moved.each_point_hull()) == [
+        (200, 300), (200, 1540), (500, 600), (500, 1540), (800, 300), (800, 600),
+    ]
