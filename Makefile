@@ -9,7 +9,6 @@ LIBRARIES = mv272 mv12t
 # A retargeted library and the library that it is made from
 SOURCE_mv12t = mv272
 SOURCE = $(SOURCE_$(LIB))
-RETARGETED = $(foreach lib,$(LIBRARIES),$(if $(SOURCE_$(lib)),$(lib)))
 
 # The rule table is remade when its reader or either kit file changes.
 KIT_FILES := $(shell $(PYTHON3) -m mixvth.cli kit)

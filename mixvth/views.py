@@ -8,10 +8,10 @@ from mixvth import liberty, recover, techlef
 from mixvth.arcs import COMBINATIONAL, DISABLE, ENABLE
 from mixvth.cells import BODIES, GROUND, NAME, POWER, RAILS
 from mixvth.errors import BuildError
+from mixvth.library import ROOT
 
 SUPPLY_USE = {**{port: "GROUND" for port in GROUND}, **{port: "POWER" for port in POWER}}
 CLASSES = {"logic": "CORE", "tap": "CORE WELLTAP", "fill": "CORE SPACER"}
-ROOT = Path(__file__).resolve().parent.parent
 
 # Layers above li1 route on the kit's grid; li1 takes the template's pin grid.
 ROUTING_LAYERS = ("met1", "met2", "met3", "met4", "met5")
