@@ -16,6 +16,9 @@ keeps the deck and the log. A pool runs as many sessions as there are cores.
 Each session prints its cell, process, run count and time.
 
 The corners are the `[[corner]]` entries of `signoff/LIB.limits.toml`. The
+mv272 Liberty covers tt_027C_1v80 and ss_125C_1v60 only. At 1.6 V the cells are
+slower at -40 C than at 125 C, so the ss_125C_1v60 file does not bound delay or
+transition over -40 to 125 C, and no mv272 Liberty covers the cold corners. The
 grid, the maximum time step and the table point of the Verilog delays are in the
 `[characterise]` section of the library's template. A corner name given twice,
 a vdd at or below 0 and a temperature that is not finite stop the build with the
@@ -54,7 +57,7 @@ settle, and every edge of a run is measured in its own window.
 | three-state disable | the enable pin at 50 % to the channel current of the output devices falling to 10 % of its held value, with the output held 10 % of the supply off its rail (see below) |
 | input capacitance | charge from the input source over one rise or fall, with the other inputs at their spacer levels, over the supply |
 | three-state output capacitance | the output disabled and driven through 1 kohm over one rise and fall, charge over the supply |
-| leakage | supply power from VPWR and VPB at the operating point of every input vector |
+| leakage | supply power from VPWR and VPB at the operating point of every input vector, at ngspice's default gmin of 1e-12 S across every junction, which at 27 C carries more current than the devices leak, so the figures bound the leakage from above |
 | energy of an output edge | supply energy in the edge's window, less the leakage of the new state over the window, less C V² of the load where the output rises |
 | energy of an input pin | the same, with the other inputs where the pin moves no output |
 
@@ -189,11 +192,11 @@ ended at 60 fF, because INV_1 reaches only 0.762 ns there.
 | MUX2_TG | 141.6 | 106.9 | 1.500 | mux2_1 | 173.0 | 1.504 |
 | EBUFN_2 | 280.3 | 210.9 | 1.500 | ebufn_2 | 125.4 | 1.515 |
 
-The kit's figures are at tt_025C_1v80. INV_1, AND2_MT and MUX2_TG fall short of
-the kit because their output stages rise slower. At the fastest slew INV_1 rises
-at about 10.5 ns/pF against 8.1 ns/pF for inv_1. `signoff/pending` holds this as
-plan:liberty:max_capacitance, and `tests/test_built.py` keeps the three cells as
-listed misses against the kit's tt figures.
+The kit's figures are at tt_025C_1v80. The kit's figures come from its own
+Liberty, which another characterisation made, so these columns compare
+characterisations, not cells. INV_1 has the devices of inv_1. `signoff/pending`
+holds this as plan:liberty:max_capacitance, and `tests/test_built.py` keeps the
+three cells as listed misses against the kit's tt figures.
 
 ## Checks of the figures
 
@@ -214,7 +217,7 @@ The committed `lib/mv272/tt_027C_1v80.lib` at commit 9690fe3 holds these
 figures, unchanged from commit bb7e42a. Delays are at the specify point, an
 input slew of 40 ps and a load of 2 fF at drive 1.
 
-| cell | area (um²) | arc | rise (ps) | fall (ps) | input capacitance (fF) | mean leakage (pW) |
+| cell | area (um²) | arc | rise (ps) | fall (ps) | input capacitance (fF) | mean leakage, default gmin (pW) |
 | --- | --- | --- | --- | --- | --- | --- |
 | INV_1 | 3.75 | A to Y | 49.0 | 29.3 | A 2.38 | 4.7 |
 | AND2_MT | 6.26 | A to X | 101.1 | 127.6 | A 1.16, B 1.40 | 12.7 |
@@ -246,11 +249,12 @@ slews. Output high to Z is `cell_fall` and output low to Z is `cell_rise`.
 | 0.651 | -23.2 | 137.1 |
 | 1.5 | -103.7 | 157.1 |
 
-EBUFN_2 lets go of a low output as fast as the kit's cell, and of a high one
-about three times slower. The output pfets turn off when `up` rises, and `up`
-is pulled up by one 0.42 um hvt pfet of the NAND2, where the kit's enable pfet
-sits in the output stack itself. The ss delays are now slower than the tt ones
-at every slew.
+The kit's table is its own Liberty's, which times a disable by another
+definition, so the two tables compare characterisations. EBUFN_2 lets go of a
+high output more slowly than the kit's cell. The output pfets turn off when
+`up` rises, and `up` is pulled up by one 0.42 um hvt pfet of the NAND2, where
+the kit's enable pfet sits in the output stack itself. The ss delays are now
+slower than the tt ones at every slew.
 
 The second deck of `tests/test_built.py` gives 128.3 ps and 47.2 ps at the 40 ps
 slew, against 128.5 ps and 47.4 ps in the table.
